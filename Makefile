@@ -1,0 +1,55 @@
+# piatrim: build, simulate and sign off
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/piatrim.toml
+MODE ?= fast
+SEED ?= 7
+CORNER ?= tt
+
+LOWNOISE_fast := 0
+LOWNOISE_lownoise := 1
+LOWNOISE = $(or $(LOWNOISE_$(MODE)),$(error MODE must be fast or lownoise))
+
+.PHONY: all venv rtl pytest sim corners mc signoff pending test clean
+
+all: rtl
+
+include mk/rtl.mk
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+pytest: venv rtl
+	$(PY) -m pytest -q tests
+
+# whole macro at one corner: calibrate, then decide
+sim: venv rtl
+	signoff sim $(CONFIG) macro --corner $(CORNER) --at lownoise=$(LOWNOISE)
+
+corners: venv rtl
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) macro --corner $$corner --at lownoise=$(LOWNOISE) || exit 1; \
+	done
+
+# fixed-seed mismatch run of the residual offset
+mc: venv rtl
+	signoff sim $(CONFIG) offset --corner $(CORNER) --at lownoise=$(LOWNOISE) --samples 30 --seed $(SEED)
+
+signoff: venv rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build $(VENV)

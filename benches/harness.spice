@@ -1,0 +1,43 @@
+* Pins, sources and loads shared by the whole-macro benches
+.include $ROOT/circuits/piatrim_core.spice
+.include $ROOT/circuits/piatrim_slice.spice
+.include $ROOT/circuits/cal_ctrl_cosim.spice
+
+* CLOCK AND TIMING
+* tcal holds a noiseless calibration with margin: 7 steps of L votes, 16 cycles a vote
+.param tclk={lownoise > 0.5 ? 40n : 5n}
+.param tcal={lownoise > 0.5 ? 10.4u : 2.8u}
+.param tops={floor(tcal/tclk + 0.5)*tclk}
+
+* SUPPLIES
+* the output loads belong to the next stage and have their own supply
+vsupply vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+
+* CONTROL PINS
+vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
+vcal cal 0 0
+
+* INPUTS THROUGH 1 KOHM
+vcm_source cm_source 0 {vdd/2}
+rcm cm_source vcm 1k
+einp inp_source cm_source vdiff 0 0.5
+einn inn_source cm_source vdiff 0 -0.5
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* MACRO
+* the added offset sits behind the input gates, where shorting the pins cannot remove it
+xinput vdd 0 inp inn vcm gp_gate gn short shortb input_short
+vadded gp gp_gate {vos}
+xslice vdd 0 gp gn clk en lp code5 code4 code3 code2 code1 code0 half
++ selp seln gndp gndn clk_on gclk outp outn valid piatrim_slice
+xcontrol vdd 0 gclk rst_n cal mode outp valid clk_on en short shortb lp
++ code5 code4 code3 code2 code1 code0 half selp seln gndp gndn ready
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_ctrl_cosim
+
+* OUTPUT LOADS
+xload_outp clk outp 0 0 vdd_load vdd_load load_outp sky130_fd_sc_hd__dfxtp_1
+xload_outn clk outn 0 0 vdd_load vdd_load load_outn sky130_fd_sc_hd__dfxtp_1
+xload_valid clk valid 0 0 vdd_load vdd_load load_valid sky130_fd_sc_hd__dfxtp_1
+xload_ready clk ready 0 0 vdd_load vdd_load load_ready sky130_fd_sc_hd__dfxtp_1

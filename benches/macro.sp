@@ -1,0 +1,21 @@
+* Whole macro: added offset, calibration, then 100 alternating decisions
+.param vdd=1.8 lownoise=0 vos=20m
+.include $ROOT/benches/harness.spice
+
+vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+vmode mode 0 {lownoise*vdd}
+
+* operation starts
+vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
+
+* +2 mV at the first edge of operation, then alternating; inputs move while CLK is low
+vdiff vdiff 0 pulse(-2m 2m {tops-0.3*tclk} 100p 100p {tclk-100p} {2*tclk})
+
+.tran {tclk/20} {tops+100*tclk}
+.control
+set filetype=binary
+run
+write bench.raw v(clk) v(outp) v(outn) v(valid) v(ready) v(vdiff) v(mark) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+quit
+.endc
+.end

@@ -1,0 +1,168 @@
+piatrim VALID timing against OUTP, 200 MHz
+
+.param vcm={vdd/2}
+.csparam supply={vdd}
+
+* SUPPLIES
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+* The output flip-flops belong to the next stage and draw from their own supply.
+VFF VFF 0 {vdd}
+
+* CLOCK AND MODE
+VCLK CLK 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
+VEN EN 0 {vdd}
+VLP LP 0 0
+
+* INPUTS
+* The input is vcm + OFFSET + STEP * (cycle number) + AMP * ALT. The staircase and the
+* alternation change in the middle of the reset phase, and the control block sets the levels.
+VOFFSET OFFSET 0 0
+VSTEP STEP 0 0
+VAMP AMP 0 0
+VALT ALT 0 pulse(-1 1 3.75n 10p 10p 4.99n 10n)
+BINP INPS 0 V = {vcm} + v(OFFSET) + v(STEP) * floor((time + 1.25n) / 5n) + v(AMP) * v(ALT)
+VINN INNS 0 {vcm}
+RSP INPS GP 1k
+RSN INNS GN 1k
+
+* DECISION PATH
+XCLK VDD VSS CLK EN CLKC CLKCB clock_driver
+XCMP VDD VSS GP GN VSS VSS CLKC CLKCB LP OP ON comparator
+XSR VDD VSS OP ON OUTP OUTN VALID sr_latch
+
+* NEXT STAGE
+XFP CLK OUTP 0 0 VFF VFF QP sky130_fd_sc_hd__dfxtp_1
+XFN CLK OUTN 0 0 VFF VFF QN sky130_fd_sc_hd__dfxtp_1
+XFV CLK VALID 0 0 VFF VFF QV sky130_fd_sc_hd__dfxtp_1
+
+.control
+let period = 5n
+let half = supply / 2
+
+* COARSE STAIRCASE
+* Cycle k sees offset + k * step. A decision is read just before the next rising edge.
+let cycles = 60
+alter VOFFSET dc = -30m
+alter VSTEP dc = 1m
+tran 20p 306n
+let k = 1
+let first = -1
+while k < cycles
+  let tread = 0.5n + (k + 1) * period - 0.1n
+  meas tran level find v(OUTP) at = $&tread
+  if level > half
+    if first < 0
+      let first = k
+    end
+  end
+  let k = k + 1
+end
+if first < 0
+  echo "trip point not found in the coarse staircase"
+  quit 1
+end
+let start = -30m + (first - 0.5) * 1m - 1.5m
+set start = $&start
+
+* FINE STAIRCASE
+let cycles = 30
+alter VOFFSET dc = $start
+alter VSTEP dc = 0.1m
+tran 20p 156n
+let k = 1
+let first = -1
+while k < cycles
+  let tread = 0.5n + (k + 1) * period - 0.1n
+  meas tran level find v(OUTP) at = $&tread
+  if level > half
+    if first < 0
+      let first = k
+    end
+  end
+  let k = k + 1
+end
+if first < 0
+  echo "trip point not found in the fine staircase"
+  quit 1
+end
+let trip = $start + (first - 0.5) * 0.1m
+set trip = $&trip
+
+* ALTERNATING DECISIONS
+* Cycles 2 to 17 alternate between trip + 1 mV and trip - 1 mV, odd cycles positive. The
+* decision of a cycle is read from OP and ON just before the clock falls. At every rising edge
+* of VALID, OUTP must already show that decision, and a cycle whose decision did not complete
+* must not raise VALID at all.
+alter VOFFSET dc = $trip
+alter VSTEP dc = 0
+alter VAMP dc = 1m
+let full = 0.8 * supply
+set full = $&full
+foreach lowmode 0 1
+  if $lowmode > 0
+    alter VLP dc = $&supply
+  end
+  tran 20p 91n
+  let stale = 0
+  let missing = 0
+  let wrong = 0
+  let rises = 0
+  let k = 2
+  while k < 18
+    let tclk = 0.5n + k * period
+    let tend = tclk + period
+    let tread = tclk + period / 2 - 0.1n
+    meas tran oplevel find v(OP) at = $&tread
+    meas tran onlevel find v(ON) at = $&tread
+    let decided = 0
+    if oplevel > $full
+      let decided = 1
+    end
+    if onlevel > $full
+      let decided = 1
+    end
+    let positive = 0
+    if oplevel > onlevel
+      let positive = 1
+    end
+    meas tran validmax max v(VALID) from = $&tclk to = $&tend
+    if validmax > half
+      let rises = rises + 1
+      meas tran validrise when v(VALID) = $&half rise = 1 from = $&tclk
+      meas tran shownlevel find v(OUTP) at = $&validrise
+      let shown = 0
+      if shownlevel > half
+        let shown = 1
+      end
+      if decided < 1
+        let stale = stale + 1
+      else
+        if shown ne positive
+          let stale = stale + 1
+        end
+      end
+    else
+      let missing = missing + 1
+    end
+    let expected = k - 2 * floor(k / 2)
+    if positive ne expected
+      let wrong = wrong + 1
+    end
+    let k = k + 1
+  end
+  if $lowmode < 1
+    let trip_mv = $trip * 1000
+    echo "trip_mv = $&trip_mv"
+    echo "stale = $&stale"
+    echo "missing = $&missing"
+    echo "wrong = $&wrong"
+  else
+    echo "lownoise_stale = $&stale"
+    echo "lownoise_valid = $&rises"
+  end
+end
+quit
+.endc
+
+.end

@@ -1,0 +1,20 @@
+* Everything behind the input gates: core, clock driver, trim DAC, output latch, controller clock gate
+.subckt piatrim_slice VDD VSS GP GN CLK EN LP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF
++ SELP SELN GNDP GNDN CLK_ON GCLK OUTP OUTN VALID
+xclock VDD VSS CLK EN CLKC CLKCB clock_driver
+xcore VDD VSS GP GN CLKC CLKCB LP VTRIM SELP SELN GNDP GNDN OP ON piatrim_core
+xdac VDD VSS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VTRIM trim_dac
+xlatch VDD VSS OP ON OUTP OUTN VALID sr_latch
+
+* controller clock, stopped by the controller after READY
+xgate CLK CLK_ON VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
+
+* ESTIMATED WIRE LOADS
+* about 60 um of metal 1 or 2 at 0.08 fF/um, clock driver to the core
+cwire_clkc CLKC VSS 5f
+cwire_clkcb CLKCB VSS 5f
+* VTRIM runs about 100 um from the string to the core
+cwire_vtrim VTRIM VSS 8f
+cwire_op OP VSS 2f
+cwire_on ON VSS 2f
+.ends piatrim_slice

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each row below is a fault they showed with a concrete case, the fix taken into the design, and the
+test or run that covers it now. A second review of the plan added cases S1 to S5. The state column
+says what has been run; "open" rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Single decisions at 0.8 mV rms of fast-mode noise end 5 to 6 % of calibrations above 1.5 mV.
+     - high
+     - Every search step is a run of votes, one enabled edge in 16, ending when one side leads by L
+       (4 fast, 2 low-noise). The model carries the noise estimate on each decision.
+     - Model record over 1000 calibrations a mode; logic bench.
+     - votes in RTL; model open
+   * - 2
+     - The power row missed the controller's clock gate and flip-flops and under-counted the clock
+       path (106 to 135 uW recomputed).
+     - high
+     - No flip-flop is clocked after READY, own clock driver, the controller's clock gate is a kit
+       cell inside the slice, load flip-flops on their own supply.
+     - ``power_fast``
+     - STATE_POWER
+   * - 3
+     - A CAL edge after READY reaches a stopped clock and is lost.
+     - medium
+     - CAL sets a request flip-flop asynchronously, which opens the clock gate.
+     - RTL bench case "CAL after READY"; cocotb case with the model.
+     - RTL bench; cocotb open
+   * - 4
+     - Kit clock gate, buffer and NOR latch push the fast-mode delay to 2.2 ns at ss_cold.
+     - high
+     - Own clock driver and SR latch.
+     - ``delay_fast`` at ss_cold
+     - STATE_DELAY
+   * - 5
+     - A 1 mV input about zero instead of about the trip point misses one polarity.
+     - medium
+     - The delay bench finds the trip point first, then applies trip plus and minus 1 mV.
+     - delay bench; delay measurement tests
+     - STATE_TRIP
+   * - 6
+     - A 0.15 V tap gives only 20 to 31 mV of range at ff, 125 C, 1.62 V, low-noise.
+     - high
+     - Tap set from the trim gain measured at the two binding crossings.
+     - ``trim_range``; trim gain run recorded in the datasheet
+     - STATE_TAP
+   * - 7
+     - The settling rule was taken from the MSB step, but bit 4 landing on code 48 is slower.
+     - medium
+     - Hold capacitor sized against each step's destination code.
+     - Settling run at ss_cold printing the error at each vote.
+     - STATE_SETTLE
+   * - 8
+     - Kickback charge into the held body, times the trim gain, was under-counted by a factor of 2.
+     - medium
+     - Input finger width bounded by the hold capacitance and duty cycle.
+     - Calibration-to-operation run of finding 12; offset rows at full rate.
+     - STATE_KICK
+   * - 9
+     - MODE raised while CLK is still fast: low-noise decisions do not complete and a stale output is
+       voted.
+     - medium
+     - A vote whose VALID was not seen is repeated; the pin table requires the slow clock first.
+     - ``function_typical`` (MODE rises 1 us before CLK slows); cocotb case.
+     - STATE_MODE
+   * - 10
+     - .noise has no operating point in either clock phase.
+     - medium
+     - A separate operating point holds the integration nodes at their mid-integration voltage.
+     - ``noise_lownoise``, ``noise_fast``; noise integration test.
+     - STATE_NOISE
+   * - 11
+     - Recalibrating for every trial of an offset search costs about 220 CPU-minutes.
+     - medium
+     - One calibration a run, the input searched by slow ramps in the same transient.
+     - CPU table in the README.
+     - STATE_CPU
+   * - 12
+     - The offset under calibration (shorted, 1 in 16) differs from operation (pins, full rate) by
+       2 to 4 mV rms because the tail node starts from a rate-dependent voltage.
+     - high
+     - Tail-node reset; the same gate size and source impedance in both paths.
+     - Calibration-to-operation run at tt and ss_cold with mismatch seeds.
+     - STATE_RATE
+   * - 13
+     - Standard-Vt input gates stop conducting at VCM = VDD/2 at ss_cold.
+     - high
+     - Low-Vt transmission gates, at most 3 kOhm at ss_cold.
+     - Switch resistance bench; ``macro_fast`` and the offset rows at ss_cold.
+     - STATE_SWITCH
+   * - 14
+     - A model fitted at 10 and 100 mV misses the 1 mV delay at ss_cold by 20 %.
+     - medium
+     - Fit at 0.3, 3 and 10 mV and compare at 1 mV.
+     - ``model_delay``
+     - open (model not built)
+   * - 15
+     - The NOR latch loads OP and ON by state, which gives the comparator a memory of 0.17 mV.
+     - low
+     - Matched inverters between the comparator and the latch.
+     - Offset bench sweeps in both directions and prints both trip points.
+     - STATE_MEMORY

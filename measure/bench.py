@@ -1,0 +1,165 @@
+"""Figures of the whole-macro benches, read from the raw file a deck wrote.
+
+Run as `python -m measure.bench NAME [RAW]` with SIGNOFF_VDD set; RAW defaults
+to bench.raw in $SIGNOFF_DIR. Figures are printed as `name = value` lines.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import rawfile
+from .decisions import errors, extract, monotonic_runs
+from .energy import power_over_cycles
+from .offset import residual, trip_point
+from .waveform import MeasurementError, crossings, sample
+
+FINE_STEP = 0.2e-3  # runs stepping at most this much a cycle count as fine
+
+
+class Run:
+    def __init__(self, path, vdd):
+        self.plot = rawfile.read(path)
+        self.vdd = vdd
+        self.time = rawfile.vector(self.plot, "time")
+
+    def __getitem__(self, name):
+        return rawfile.vector(self.plot, f"v({name})")
+
+    def rises(self, name):
+        return crossings(self.time, self[name], self.vdd / 2, "rise")
+
+    def windows(self):
+        """Spans in which the mark is high: the operating windows of the bench."""
+        rises = crossings(self.time, self["mark"], 0.5, "rise")
+        falls = crossings(self.time, self["mark"], 0.5, "fall")
+        if rises.size == 0:
+            raise MeasurementError("the operation mark never rises")
+        return [(start, min([f for f in falls if f > start], default=self.time[-1]))
+                for start in rises]
+
+    def decisions(self, start, stop):
+        return extract(self.time, self["clk"], self["outp"], self["valid"], self["vdiff"],
+                       self.vdd / 2, start, stop)
+
+    def ready_at(self, when):
+        return bool(sample(self.time, self["ready"], when)[0] > self.vdd / 2)
+
+    def trim(self, when):
+        bits = [sample(self.time, self[f"trim{bit}"], when)[0] > self.vdd / 2 for bit in range(7)]
+        code = sum(1 << bit for bit in range(6) if bits[bit])
+        return int(bits[6]), code
+
+
+def figures_macro(run):
+    """Errors over the operating windows.
+
+    A window that starts with READY low counts one more error, and so does a
+    later window before which READY never fell (no recalibration).
+    """
+    total = 0
+    count = 0
+    falls = crossings(run.time, run["ready"], run.vdd / 2, "fall")
+    previous_stop = None
+    for start, stop in run.windows():
+        decisions = run.decisions(start, stop)
+        total += errors(decisions) + (0 if run.ready_at(start) else 1)
+        if previous_stop is not None and not np.any((falls > previous_stop) & (falls < start)):
+            total += 1
+        previous_stop = stop
+        count += decisions.edges.size
+    figures = {"errors": total, "decisions": count}
+    ready = run.rises("ready")
+    if ready.size:
+        figures["ready_us"] = ready[0] * 1e6
+    side, code = run.trim(run.windows()[0][0])
+    figures.update(trim_side=side, trim_code=code)
+    return figures
+
+
+def sweep_trips(decisions):
+    """Trip points of the finest up and down sweeps that cross the trip."""
+    found = {}
+    for start, stop in monotonic_runs(decisions.inputs):
+        inputs = decisions.inputs[start:stop]
+        direction = "up" if inputs[-1] > inputs[0] else "down"
+        step = float(np.median(np.abs(np.diff(inputs))))
+        try:
+            trip = trip_point(inputs, decisions.outp[start:stop])
+        except MeasurementError:
+            continue
+        if direction not in found or step < found[direction][1]:
+            found[direction] = (trip, step)
+    missing = {"up", "down"} - set(found)
+    if missing:
+        raise MeasurementError(f"no {' or '.join(sorted(missing))} sweep crosses the trip point")
+    return found
+
+
+def figures_offset(run):
+    (start, stop), = run.windows()
+    if not run.ready_at(start):
+        raise MeasurementError("READY is low when the input search starts")
+    found = sweep_trips(run.decisions(start, stop))
+    up, up_step = found["up"]
+    down, down_step = found["down"]
+    side, code = run.trim(start)
+    return {
+        "residual_mv": residual(up, down) * 1e3,
+        "up_trip_mv": up * 1e3,
+        "down_trip_mv": down * 1e3,
+        "resolution_mv": max(up_step, down_step) * 1e3,
+        "trim_side": side,
+        "trim_code": code,
+    }
+
+
+def figures_pretrim(run):
+    (start, stop), = run.windows()
+    found = sweep_trips(run.decisions(start, stop))
+    return {"offset_mv": 0.5 * (found["up"][0] + found["down"][0]) * 1e3}
+
+
+def figures_power(run, cycles=40):
+    (start, stop), = run.windows()
+    if not run.ready_at(start):
+        raise MeasurementError("READY is low when the power window starts")
+    edges = run.rises("clk")
+    edges = edges[edges >= start]
+    current = rawfile.vector(run.plot, "i(vsupply)")
+    watts = power_over_cycles(run.time, current, run.vdd, edges, cycles)
+    return {"fast_uw": watts * 1e6}
+
+
+FIGURES = {
+    "macro": figures_macro,
+    "modeswitch": figures_macro,
+    "offset": figures_offset,
+    "trim": figures_offset,
+    "pretrim": figures_pretrim,
+    "power": figures_power,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
+        print(f"usage: python -m measure.bench {{{','.join(FIGURES)}}} [RAW]", file=sys.stderr)
+        return 2
+    try:
+        path = argv[2] if len(argv) == 3 else os.path.join(os.environ["SIGNOFF_DIR"], "bench.raw")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = FIGURES[argv[1]](Run(path, vdd))
+    except KeyError as error:
+        print(f"measure.bench {argv[1]}: {error} is not set", file=sys.stderr)
+        return 1
+    except (MeasurementError, rawfile.RawFileError) as error:
+        print(f"measure.bench {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,267 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import bench, rawfile
+from measure.decisions import Decisions, errors, extract, monotonic_runs
+from measure.delay import decision_delays, worst_delay
+from measure.energy import power_over_cycles, supply_energy
+from measure.offset import residual, trip_point
+from measure.waveform import MeasurementError, crossings
+
+from rawwriter import write
+
+CASES = Path(__file__).parent / "cases"
+
+
+# RAW FILES
+
+@pytest.fixture(scope="module")
+def ramp_raw(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("ramp")
+    shutil.copy(CASES / "ramp.sp", folder)
+    subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "ramp.raw"
+
+
+def test_reads_ngspice_waveforms(ramp_raw):
+    plot = rawfile.read(ramp_raw)
+    time = plot["time"]
+    assert np.interp(2.5e-9, time, plot["v(ramp)"]) == pytest.approx(0.25, abs=1e-6)
+    assert np.interp(6e-9, time, plot["v(step)"]) == pytest.approx(2.0, abs=1e-9)
+    # 1 kOhm load at 0.5 V: the source delivers 0.5 mA, which ngspice reports as negative
+    assert np.interp(5e-9, time, plot["i(vramp)"]) == pytest.approx(-0.5e-3, rel=1e-6)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(tmp_path / "absent.raw")
+
+
+def test_truncated_raw_fails(ramp_raw, tmp_path):
+    blob = ramp_raw.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(blob[: len(blob) - 100])
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(cut)
+
+
+def test_garbled_raw_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nNo. Variables: two\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\nBinary:\n" + bytes(48))
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(garbled)
+    text = tmp_path / "text.raw"
+    text.write_text("this is not a raw file\n")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(text)
+
+
+def test_missing_vector_fails(ramp_raw):
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.vector(rawfile.read(ramp_raw), "v(nowhere)")
+
+
+# EDGES
+
+def test_crossings_tell_rise_from_fall():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 2.0, 2.0, 0.0])
+    assert crossings(time, value, 1.0, "rise") == pytest.approx([0.5])
+    assert crossings(time, value, 1.0, "fall") == pytest.approx([2.5])
+
+
+# DELAY
+
+def clocked_outputs(delays, period=5e-9, vdd=1.8, edge=50e-12):
+    """A clock and latched outputs that flip with the given delays after each edge."""
+    time = [0.0]
+    clock = [0.0]
+    for index in range(len(delays) + 1):
+        start = index * period
+        time += [start + 1e-12, start + edge, start + period / 2, start + period / 2 + edge]
+        clock += [0.0, vdd, vdd, 0.0]
+    time = np.array(time)
+    clock = np.array(clock)
+    fine = np.linspace(0, (len(delays) + 1) * period, 20001)
+    state = np.zeros_like(fine)
+    level = 0.0
+    for index, delay in enumerate(delays):
+        level = vdd - level
+        state[fine >= index * period + delay] = level
+    outp = state
+    outn = vdd - state
+    return fine, np.interp(fine, time, clock), outp, outn
+
+
+def test_delay_from_the_clock_midpoint():
+    time, clock, outp, outn = clocked_outputs([1.2e-9, 0.6e-9])
+    delays = decision_delays(time, clock, outp, outn, 0.9)
+    clock_mid = 25e-12
+    assert delays[0] == pytest.approx(1.2e-9 - clock_mid, abs=3e-12)
+    assert delays[1] == pytest.approx(0.6e-9 - clock_mid, abs=3e-12)
+
+
+@pytest.mark.parametrize("order", [[0.7e-9, 1.4e-9], [1.4e-9, 0.7e-9]])
+def test_worst_delay_in_either_order(order):
+    time, clock, outp, outn = clocked_outputs(order)
+    worst = worst_delay(decision_delays(time, clock, outp, outn, 0.9))
+    assert worst == pytest.approx(1.4e-9 - 25e-12, abs=3e-12)
+
+
+def test_delay_without_a_flip_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    clock = np.where((time % 5e-9) < 2.5e-9, 1.8, 0.0)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        worst_delay(decision_delays(time, clock, flat, flat + 1.8, 0.9))
+
+
+# OFFSET
+
+def test_trip_point_up_and_down():
+    inputs = np.arange(-10, 11) * 1e-4
+    up = inputs > 3.5e-4
+    assert trip_point(inputs, up) == pytest.approx(3.5e-4)
+    down = inputs[::-1]
+    assert trip_point(down, down > -2.5e-4) == pytest.approx(-2.5e-4)
+
+
+def test_trip_point_sign_follows_the_input():
+    inputs = np.arange(-10, 11) * 1e-4
+    assert trip_point(inputs, inputs > -6.5e-4) == pytest.approx(-6.5e-4)
+
+
+def test_trip_point_without_crossing_fails():
+    inputs = np.arange(5) * 1e-4
+    with pytest.raises(MeasurementError):
+        trip_point(inputs, np.ones(5, dtype=bool))
+
+
+@pytest.mark.parametrize("pair", [(0.4e-3, -1.1e-3), (-1.1e-3, 0.4e-3)])
+def test_residual_takes_the_larger_trip(pair):
+    assert residual(*pair) == pytest.approx(1.1e-3)
+
+
+# ENERGY
+
+def test_energy_of_a_constant_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, -10e-6)
+    assert supply_energy(time, current, 1.8, 10e-9, 60e-9) == pytest.approx(1.8 * 10e-6 * 50e-9)
+
+
+def test_power_over_whole_cycles():
+    period = 5e-9
+    time = np.linspace(0, 20 * period, 20001)
+    # a charge of 100 fC drawn in a short pulse after every edge, 10 uA between
+    current = -np.where((time % period) < 0.1e-9, 1e-3, 0.0) - 10e-6
+    edges = np.arange(20) * period
+    watts = power_over_cycles(time, current, 1.8, edges, 10)
+    assert watts == pytest.approx(1.8 * (100e-15 / period + 10e-6), rel=0.02)
+
+
+def test_power_window_outside_the_run_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        supply_energy(time, np.zeros_like(time), 1.8, 5e-9, 20e-9)
+
+
+# DECISIONS OF THE MACRO BENCHES
+
+def macro_waveforms(trip, inputs, period=5e-9, vdd=1.8, drop_valid=()):
+    """A latched comparator with the given trip point, fed one input per cycle.
+
+    Each input is applied 0.3 of a period before its rising edge, while the
+    clock is low, as the benches do.
+    """
+    inputs = np.asarray(inputs)
+    count = inputs.size
+    time = np.linspace(0, count * period, count * 400 + 1)
+    cycle = np.floor(time / period).astype(int)
+    phase = time - cycle * period
+    clock = np.where(phase < period / 2, vdd, 0.0)
+    clock[0] = 0.0
+    applied = np.clip(np.floor(time / period + 0.3).astype(int), 0, count - 1)
+    vdiff = inputs[applied]
+    current = np.where(inputs[np.clip(cycle, 0, count - 1)] > trip, vdd, 0.0)
+    previous = np.where(inputs[np.clip(cycle - 1, 0, count - 1)] > trip, vdd, 0.0)
+    decided = phase > 1e-9
+    outp = np.where(decided, current, previous)
+    valid = np.where(decided & (phase < period / 2), vdd, 0.0)
+    for dropped in drop_valid:
+        valid[cycle == dropped] = 0.0
+    return time, clock, outp, vdd - outp, valid, vdiff
+
+
+def test_decision_errors_count_sign_and_valid():
+    inputs = np.array([2e-3, -2e-3] * 5)
+    time, clock, outp, outn, valid, vdiff = macro_waveforms(0.0, inputs, drop_valid=(3,))
+    decisions = extract(time, clock, outp, valid, vdiff, 0.9, 0.0)
+    assert decisions.edges.size == 10
+    assert errors(decisions) == 1
+    time, clock, outp, outn, valid, vdiff = macro_waveforms(2.5e-3, inputs)
+    assert errors(extract(time, clock, outp, valid, vdiff, 0.9, 0.0)) == 5
+
+
+def test_monotonic_runs_split_at_turns():
+    inputs = np.array([0, 1, 2, 3, 2, 1, 0, 1, 2])
+    assert monotonic_runs(inputs) == [(0, 4), (3, 7), (6, 9)]
+
+
+def offset_bench_raw(path, trip, vdd=1.8, period=5e-9):
+    coarse = np.arange(-9.5, 10, 1.0) * 1e-3
+    fine = np.arange(-1.95, 2.0, 0.1) * 1e-3
+    inputs = np.concatenate([[-10e-3] * 4, coarse, coarse[::-1], fine, fine[::-1]])
+    time, clock, outp, outn, valid, vdiff = macro_waveforms(trip, inputs, period, vdd)
+    mark = np.where(time > 3.5 * period, 1.0, 0.0)
+    ready = np.full_like(time, vdd)
+    vectors = {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn,
+               "v(valid)": valid, "v(vdiff)": vdiff, "v(mark)": mark, "v(ready)": ready}
+    for bit in range(7):
+        vectors[f"v(trim{bit})"] = np.full_like(time, vdd if bit in (6, 0, 2) else 0.0)
+    write(path, vectors)
+
+
+@pytest.mark.parametrize("trip", [0.42e-3, -1.33e-3])
+def test_offset_figures_from_a_known_trip(tmp_path, monkeypatch, capsys, trip):
+    offset_bench_raw(tmp_path / "bench.raw", trip)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "offset"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["up_trip_mv"]) == pytest.approx(trip * 1e3, abs=0.051)
+    assert float(printed["down_trip_mv"]) == pytest.approx(trip * 1e3, abs=0.051)
+    assert float(printed["residual_mv"]) == pytest.approx(abs(trip) * 1e3, abs=0.051)
+    assert float(printed["resolution_mv"]) == pytest.approx(0.1)
+    assert printed["trim_side"] == "1" and printed["trim_code"] == "5"
+
+
+def test_offset_beyond_the_fine_sweep_uses_the_coarse_one(tmp_path, monkeypatch, capsys):
+    offset_bench_raw(tmp_path / "bench.raw", 4.2e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "offset"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residual_mv"]) == pytest.approx(4.2, abs=0.51)
+    assert float(printed["resolution_mv"]) == pytest.approx(1.0)
+
+
+def test_bench_fails_on_missing_and_garbled_raw(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "offset"]) == 1
+    (tmp_path / "bench.raw").write_bytes(b"Title: x\nBinary:\n\x00\x01")
+    assert bench.main(["bench", "macro"]) == 1
+
+
+def test_bench_fails_without_supply_setting(tmp_path, monkeypatch):
+    offset_bench_raw(tmp_path / "bench.raw", 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert bench.main(["bench", "offset"]) == 1
