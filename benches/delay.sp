@@ -70,6 +70,7 @@ let cycles = 30
 alter VOFFSET dc = $start
 alter VSTEP dc = 0.1m
 tran 20p 156n
+write staircase.raw v(CLK) v(OUTP) v(OUTN) v(VALID) v(INPS) v(INNS)
 let k = 1
 let first = -1
 while k < cycles
@@ -91,34 +92,11 @@ set trip = $&trip
 
 * ALTERNATING DECISIONS
 * Cycles 2 to 9 alternate between trip + 1 mV and trip - 1 mV, so every one flips the latch.
-* The delay of a decision is taken to the later of the OUTP and OUTN crossings.
 alter VOFFSET dc = $trip
 alter VSTEP dc = 0
 alter VAMP dc = 1m
 tran 20p 51n
-let worst = 0
-let k = 2
-while k < 10
-  let tclk = 0.5n + k * period
-  let tend = tclk + period
-  meas tran tedge when v(CLK) = $&half rise = 1 from = $&tclk
-  meas tran tp when v(OUTP) = $&half cross = 1 from = $&tclk to = $&tend
-  meas tran tn when v(OUTN) = $&half cross = 1 from = $&tclk to = $&tend
-  let later = tp
-  if tn > tp
-    let later = tn
-  end
-  let delay = later - tedge
-  if delay > worst
-    let worst = delay
-  end
-  let k = k + 1
-end
-
-let trip_mv = $trip * 1000
-let fast_ns = worst * 1e9
-echo "trip_mv = $&trip_mv"
-echo "fast_ns = $&fast_ns"
+write alternate.raw v(CLK) v(OUTP) v(OUTN) v(VALID) v(INPS) v(INNS)
 quit
 .endc
 

@@ -15,7 +15,9 @@ vsupply vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * CONTROL PINS
-vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
+* RST_N falls after power-up and is held for three clock periods; d_cosim starts its inputs at 0,
+* so a reset held from time 0 gives the controller no edge to act on
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 {3*tclk} 0 {3*tclk+50p} {vdd})
 vcal cal 0 0
 
 * INPUTS THROUGH 1 KOHM

@@ -1,7 +1,7 @@
-"""Figures of the whole-macro benches, read from the raw file a deck wrote.
+"""Figures of the benches, read from the raw files a deck wrote.
 
-Run as `python -m measure.bench NAME [RAW]` with SIGNOFF_VDD set; RAW defaults
-to bench.raw in $SIGNOFF_DIR. Figures are printed as `name = value` lines.
+Run as `python -m measure.bench NAME [FOLDER]` with SIGNOFF_VDD set; FOLDER
+defaults to $SIGNOFF_DIR. Figures are printed as `name = value` lines.
 """
 
 import os
@@ -11,6 +11,7 @@ import numpy as np
 
 from . import rawfile
 from .decisions import errors, extract, monotonic_runs
+from .delay import decision_delays, worst_delay
 from .energy import power_over_cycles
 from .offset import residual, trip_point
 from .waveform import MeasurementError, crossings, sample
@@ -19,8 +20,11 @@ FINE_STEP = 0.2e-3  # runs stepping at most this much a cycle count as fine
 
 
 class Run:
-    def __init__(self, path, vdd):
+    def __init__(self, path, vdd, vdiff=None):
         self.plot = rawfile.read(path)
+        if vdiff is not None:
+            positive, negative = vdiff
+            self.plot["v(vdiff)"] = self[positive] - self[negative]
         self.vdd = vdd
         self.time = rawfile.vector(self.plot, "time")
 
@@ -52,12 +56,13 @@ class Run:
         return int(bits[6]), code
 
 
-def figures_macro(run):
+def figures_macro(folder, vdd):
     """Errors over the operating windows.
 
     A window that starts with READY low counts one more error, and so does a
     later window before which READY never fell (no recalibration).
     """
+    run = Run(os.path.join(folder, "bench.raw"), vdd)
     total = 0
     count = 0
     falls = crossings(run.time, run["ready"], run.vdd / 2, "fall")
@@ -97,7 +102,8 @@ def sweep_trips(decisions):
     return found
 
 
-def figures_offset(run):
+def figures_offset(folder, vdd):
+    run = Run(os.path.join(folder, "bench.raw"), vdd)
     (start, stop), = run.windows()
     if not run.ready_at(start):
         raise MeasurementError("READY is low when the input search starts")
@@ -115,13 +121,15 @@ def figures_offset(run):
     }
 
 
-def figures_pretrim(run):
+def figures_pretrim(folder, vdd):
+    run = Run(os.path.join(folder, "bench.raw"), vdd)
     (start, stop), = run.windows()
     found = sweep_trips(run.decisions(start, stop))
     return {"offset_mv": 0.5 * (found["up"][0] + found["down"][0]) * 1e3}
 
 
-def figures_power(run, cycles=40):
+def figures_power(folder, vdd, cycles=40):
+    run = Run(os.path.join(folder, "bench.raw"), vdd)
     (start, stop), = run.windows()
     if not run.ready_at(start):
         raise MeasurementError("READY is low when the power window starts")
@@ -132,7 +140,29 @@ def figures_power(run, cycles=40):
     return {"fast_uw": watts * 1e6}
 
 
+def figures_delay(folder, vdd):
+    """Trip point from the fine staircase, then the worst delay at trip +-1 mV."""
+    staircase = Run(os.path.join(folder, "staircase.raw"), vdd, vdiff=("inps", "inns"))
+    decisions = staircase.decisions(STAIRCASE_START, None)
+    trip = trip_point(decisions.inputs, decisions.outp)
+
+    alternate = Run(os.path.join(folder, "alternate.raw"), vdd, vdiff=("inps", "inns"))
+    edges = alternate.rises("clk")
+    edges = edges[edges >= ALTERNATE_START]
+    overdrive = sample(alternate.time, alternate["vdiff"], edges) - trip
+    if np.any(np.abs(np.abs(overdrive) - 1e-3) > 0.15e-3):
+        raise MeasurementError("the alternating inputs are not trip +-1 mV")
+    delays = decision_delays(alternate.time, alternate["clk"], alternate["outp"],
+                             alternate["outn"], vdd / 2, edges)
+    return {"fast_ns": worst_delay(delays) * 1e9, "trip_mv": trip * 1e3,
+            "flips": int(np.sum(np.isfinite(delays)))}
+
+
+STAIRCASE_START = 5e-9    # the first decision after power-up is left out
+ALTERNATE_START = 10e-9   # cycles 2 on alternate about the trip point
+
 FIGURES = {
+    "delay": figures_delay,
     "macro": figures_macro,
     "modeswitch": figures_macro,
     "offset": figures_offset,
@@ -144,12 +174,12 @@ FIGURES = {
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
-        print(f"usage: python -m measure.bench {{{','.join(FIGURES)}}} [RAW]", file=sys.stderr)
+        print(f"usage: python -m measure.bench {{{','.join(FIGURES)}}} [FOLDER]", file=sys.stderr)
         return 2
     try:
-        path = argv[2] if len(argv) == 3 else os.path.join(os.environ["SIGNOFF_DIR"], "bench.raw")
+        folder = argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = FIGURES[argv[1]](Run(path, vdd))
+        figures = FIGURES[argv[1]](folder, vdd)
     except KeyError as error:
         print(f"measure.bench {argv[1]}: {error} is not set", file=sys.stderr)
         return 1

@@ -114,6 +114,15 @@ def test_worst_delay_in_either_order(order):
     assert worst == pytest.approx(1.4e-9 - 25e-12, abs=3e-12)
 
 
+def test_delay_runs_to_the_later_output():
+    time, clock, outp, outn = clocked_outputs([0.8e-9])
+    shifted = np.interp(time - 0.3e-9, time, outn)
+    delays = decision_delays(time, clock, outp, shifted, 0.9)
+    assert delays[0] == pytest.approx(1.1e-9 - 25e-12, abs=3e-12)
+    delays = decision_delays(time, clock, np.interp(time - 0.3e-9, time, outp), outn, 0.9)
+    assert delays[0] == pytest.approx(1.1e-9 - 25e-12, abs=3e-12)
+
+
 def test_delay_without_a_flip_fails():
     time = np.linspace(0, 10e-9, 1001)
     clock = np.where((time % 5e-9) < 2.5e-9, 1.8, 0.0)

@@ -1,0 +1,90 @@
+"""Offset of one trim code under calibration and under operating conditions.
+
+Run as `python -m measure.rateshift [FOLDER]` with SIGNOFF_VDD set. FOLDER defaults
+to $SIGNOFF_DIR and holds the raw files that benches/rateshift.sp writes.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import rawfile
+from .bench import sweep_trips
+from .decisions import Decisions
+from .waveform import MeasurementError, crossings, sample
+
+CONDITIONS = {"cal": "rateshift_cal.raw", "op": "rateshift_op.raw"}
+
+
+def enabled_decisions(time, clock, enable, outp, valid, test_input, threshold):
+    """Decisions of the clock edges that EN lets through.
+
+    OUTP is read 50 ps before the next enabled edge, so the last enabled edge of
+    the run only closes the decision before it.
+    """
+    edges = crossings(time, clock, threshold, "rise")
+    edges = edges[sample(time, enable, edges) > threshold]
+    if edges.size < 3:
+        raise MeasurementError("fewer than three enabled clock edges")
+    starts, ends = edges[:-1], edges[1:]
+    valid_rises = crossings(time, valid, threshold, "rise")
+    seen = np.array([np.any((valid_rises > a) & (valid_rises < b)) for a, b in zip(starts, ends)])
+    if not np.all(seen):
+        missed = ", ".join(f"{t * 1e9:.2f} ns" for t in starts[~seen])
+        raise MeasurementError(f"no VALID after the enabled edges at {missed}")
+    return Decisions(
+        edges=starts,
+        inputs=sample(time, test_input, starts),
+        outp=sample(time, outp, ends - 50e-12) > threshold,
+        valid=seen,
+    )
+
+
+def condition_offset(path, vdd):
+    """Up and down trip points of the finest ramps in one raw file, V."""
+    plot = rawfile.read(path)
+
+    def vector(name):
+        return rawfile.vector(plot, name)
+
+    decisions = enabled_decisions(vector("time"), vector("v(clk)"), vector("v(en)"),
+                                  vector("v(outp)"), vector("v(valid)"), vector("v(test)"),
+                                  vdd / 2)
+    found = sweep_trips(decisions)
+    return found["up"][0], found["down"][0]
+
+
+def figures(folder, vdd):
+    trips = {name: condition_offset(os.path.join(folder, raw), vdd)
+             for name, raw in CONDITIONS.items()}
+    result = {}
+    for name, (up, down) in trips.items():
+        result[f"{name}_up_mv"] = up * 1e3
+        result[f"{name}_down_mv"] = down * 1e3
+        result[f"{name}_mv"] = 0.5 * (up + down) * 1e3
+    result["shift_mv"] = result["op_mv"] - result["cal_mv"]
+    return result
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: python -m measure.rateshift [FOLDER]", file=sys.stderr)
+        return 2
+    try:
+        folder = argv[1] if len(argv) == 2 else os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        values = figures(folder, vdd)
+    except KeyError as error:
+        print(f"measure.rateshift: {error} is not set", file=sys.stderr)
+        return 1
+    except (MeasurementError, rawfile.RawFileError) as error:
+        print(f"measure.rateshift: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,88 @@
+# Design notes
+
+Each entry is a failure met while building piatrim: what failed, its cause and the fix. Figures are
+from schematic simulations named in each entry.
+
+## Comparator tail too strong
+- Failed: with first-stage tails of W = 1 and 4 um at L = 0.15 um, integration took about 50 ps at tt,
+  the integration gain gm T / C was about 4, and the fast-mode noise estimate was high.
+- Cause: a short integration window averages little of the pair's noise.
+- Fix: long, narrow tails (L = 0.5 um, W = 0.5 and 0.42 um), so the tail sets the current and the
+  window is long. Fast-mode noise at ff_hot came to 0.81 mV (noise bench, scratch configuration).
+
+## Noise window ended too early
+- Failed: ending the integration window when OP reached 10 % of VDD gave a 53 ps window.
+- Cause: the second stage's crowbar current lifts OP well before the first stage has integrated.
+- Fix: the window ends when DIP falls to 40 % of VDD, where the pair leaves saturation.
+
+## Noise integration grid too coarse
+- Failed: the known-answer RC test of the noise integration read low.
+- Cause: the frequency grid was too sparse below 1/T, where the window's weighting is largest.
+- Fix: a logarithmic grid below 0.1/T. The ff_hot fast-mode estimate moved from 0.89 to 0.81 mV.
+
+## Decision path over its power budget
+- Failed: comparator, clock driver and SR latch drew 329, 119 and 102 fJ a decision at tt, 200 MHz,
+  about 110 uW against a 100 uW limit for the whole macro.
+- Cause: the latch tail of the second stage turned on with the clock while DIP and DIN still held OP
+  and ON low through the release devices, so a crowbar current flowed for the whole integration.
+  The clock driver and the latch were sized with margin.
+- Fix: CLKCB now falls about 0.34 ns (tt) to 0.54 ns (ss_cold) after CLKC through one slow stage in
+  the clock driver, smaller reset, release and latch devices, and minimum-size VALID logic. The three
+  blocks came to 208, 87 and 69 fJ (about 73 uW). Delay at ss_cold went from 1.31 to 1.44 ns.
+
+## Latch tail turned on too late
+- Failed: with two L = 1 um inverters (or one L = 2 um pull-up) delaying CLKCB, the comparator made no
+  decision at ss_cold.
+- Cause: the delay chain slows more at ss_cold than the first stage does, so DIP and DIN had fully
+  discharged before the latch tail turned on and no difference was left to regenerate.
+- Fix: one slow stage (L = 1 um), about 0.55 ns at ss_cold, ahead of DIP's mid-crossing at 0.73 ns.
+
+## Selector tree loading the string
+- Failed: with every tree switch W = 4 um, the unloaded DAC was off by up to about 1 LSB 18 ns after a
+  code change, and the trim node's time constant was about 29 ns.
+- Cause: about 1.5 pF of switch capacitance, half of it on the string taps.
+- Fix: widths growing by the square root of two from the leaves (1 um) to the root (5.6 um). DNL is
+  0.02 LSB and the string settles with the trim node.
+
+## Hold capacitor of 1 pF does not settle
+- Failed: with 21 x 21 um hold capacitors (about 1 pF) the trim node missed its quarter step by 0.75
+  LSB at ss_cold when bit 4 lands on code 48.
+- Cause: the string's Thevenin resistance at code 48 is about 17 kOhm at ss_cold, plus about 3 kOhm of
+  tree and switch, against 75 ns of quiet time at 11 uA of string current.
+- Fix: 15 x 15 um capacitors (0.45 pF at tt). The worst error is now 0.099 LSB. The smaller capacitor
+  makes the body more sensitive to kickback, which the calibration-to-operation run measures.
+
+## P-well diodes hold a history-dependent current
+- Failed: in the settling bench the kit's p-well to deep n-well diode on a 20 kOhm node held a steady
+  current after a step (about 0.5 uA for the parasitic pw2dn model, 1 to 2 mV of error for pw2nd),
+  which changed with the history of the node. reltol, abstol, chgtol and the time step changed nothing.
+- Cause: the diode models in ngspice 45, not the circuit.
+- Fix: the settling bench loads the body with the diode's capacitance at its bias (12 fF) instead of
+  the diode. The comparator keeps the pw2nd diodes, since calibration sees any static error they add.
+
+## Measure with three arguments
+- Failed: `.meas ... param='max(a, b, c)'` gave a syntax error, and the figure kept a stale value.
+- Cause: ngspice's max takes two arguments.
+- Fix: nested two-argument max in the DAC and settling benches.
+
+## Controller never started in low-noise mode
+- Failed: the whole macro in low-noise mode made no decision and READY never rose.
+- Cause: d_cosim starts its inputs at 0, so a RST_N held low from time 0 gives no falling edge. The
+  controller then depends on gated clock edges while RST_N is low to reset, and at 25 MHz the only
+  CLK edge in the 20 ns reset came before CLK_ON opened the gate.
+- Fix: the benches lower RST_N after power-up and hold it for three clock periods, so the
+  asynchronous reset acts on a real edge.
+
+## Inverting bridge ramped without bound
+- Failed: a dac_bridge with its levels swapped (out_low = VDD, out_high = 0), used to drive the kit
+  inverters on the controller's outputs, ran to -8 kV after the first long time step.
+- Cause: the bridge's ramp is clamped assuming out_high above out_low.
+- Fix: the outputs are inverted in the event domain (d_inverter) and the bridges keep their normal
+  levels.
+
+## Reset from power-up in d_cosim
+- Failed: with RST_N low from time 0, every flip-flop of the controller stayed unknown and the clock
+  gate never opened.
+- Cause: d_cosim gives the Verilog no reset edge, and the gate was closed while the state was unknown.
+- Fix: RST_N low opens the clock gate by itself, and the VALID flag and the CAL request are reset
+  from the synchronised reset. The Icarus reset test starts the same way.
