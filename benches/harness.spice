@@ -3,6 +3,9 @@
 .include $ROOT/circuits/piatrim_slice.spice
 .include $ROOT/circuits/cal_ctrl_cosim.spice
 
+* KLU is about a tenth faster here; the noise deck keeps the default solver
+.option klu
+
 * CLOCK AND TIMING
 * tcal holds a noiseless calibration with margin: 7 steps of L votes, 16 cycles a vote
 .param tclk={lownoise > 0.5 ? 40n : 5n}

@@ -57,14 +57,14 @@ btest test 0 V = v(ramp_start) + v(ramp_step) * min(max(floor((time/{tclk} - 0.1
 
 * INPUTS THROUGH 1 KOHM
 * In operation the test input is the pin differential. In calibration it sits in series
-* with GP behind the input gates, where shorting the pins cannot remove it.
+* with GP behind the input gates, where shorting the pins cannot remove it. It is put on
+* INP alone, so GP and GN sit at the same levels at the trip in both conditions. Split
+* across both pins, a trip of 20 mV would move the common mode by 10 mV between them.
 vcm_source cm_source 0 {vdd/2}
 rcm cm_source vcm 1k
-bpins pins 0 V = v(test) * (1 - v(calibrate))
-einp inp_source cm_source pins 0 0.5
-einn inn_source cm_source pins 0 -0.5
+bpins inp_source cm_source V = v(test) * (1 - v(calibrate))
 rinp inp_source inp 1k
-rinn inn_source inn 1k
+rinn cm_source inn 1k
 
 * MACRO
 xinput vdd 0 inp inn vcm gp_gate gn short shortb input_short
@@ -126,7 +126,7 @@ alter vramp_step dc = $step
 alter vramp_turn dc = $count
 let stop = ($first + 2 * $count + 1.2) * period
 tran 250p $&stop
-write rateshift_op.raw v(clk) v(en) v(outp) v(valid) v(test)
+write rateshift_op.raw v(clk) v(en) v(outp) v(valid) v(test) v(xslice.xcore.bp) v(xslice.xcore.bn)
 
 * CALIBRATION, MEDIUM
 * One vote every 16 cycles with the pins shorted. One way up over +-6 mV about the
@@ -150,11 +150,11 @@ let read_last = ($first + 16 * $count + 0.1) * period - 50p
 meas tran medium_low find v(outp) at = $&read_first
 meas tran medium_high find v(outp) at = $&read_last
 if medium_low > threshold
-  echo "rateshift: the calibration trip lies more than 6 mV below the operating one"
+  echo "rateshift: the calibration trip lies more than 6 mV below the coarse operating trip"
   quit 1
 end
 if medium_high < threshold
-  echo "rateshift: the calibration trip lies more than 6 mV above the operating one"
+  echo "rateshift: the calibration trip lies more than 6 mV above the coarse operating trip"
   quit 1
 end
 meas tran medium_flip when v(outp) = $&threshold rise = 1 from = $&read_first
@@ -173,7 +173,7 @@ alter vramp_step dc = $step
 alter vramp_turn dc = $count
 let stop = ($first + 16 * (2 * $count + 1) + 0.2) * period
 tran 250p $&stop
-write rateshift_cal.raw v(clk) v(en) v(outp) v(valid) v(test)
+write rateshift_cal.raw v(clk) v(en) v(outp) v(valid) v(test) v(xslice.xcore.bp) v(xslice.xcore.bn)
 quit
 .endc
 .end

@@ -11,17 +11,15 @@ XMNC CLKC GATED VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 p
 XMPC CLKC GATED VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ rising edge starts the evaluation, about 12 fF of load
 
 * LATE EDGE
-* LATE rises slowly through a long pull-up some 0.3 ns after CLK at tt (0.55 ns at ss_cold),
+* LATE rises slowly through a long pull-up some 0.36 ns after CLK at tt (0.58 ns at ss_cold),
 * which holds off the fall of CLKCB until the first stage has discharged part way. It falls
-* quickly, so CLKCB still rises as soon as CLKC falls.
+* through one minimum NMOS, so CLKCB rises with CLKC falling and needs no input from CLKC.
 XMNX LATE GATED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, fast falling edge
 XMPX LATE GATED VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the delay of the falling CLKCB
 
 * CLKCB
-XMNI CLKCB CLKC XI VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.0928 pd=1.86 ps=0.93 $ series pair, drives the latch tail gate
-XMNJ XI LATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.0928 as=0.1856 pd=0.93 ps=1.86 $ series pair, drives the latch tail gate
-XMPI CLKCB CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ turns the latch tail off at the start of reset
-XMPJ CLKCB LATE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, CLKCB is already high when LATE falls
+XMNJ CLKCB LATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the latch tail gate is the only load
+XMPJ CLKCB LATE VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ turns the latch tail off quickly at the start of reset
 
 * WIRE LOADS
 CWC CLKC VSS 3f

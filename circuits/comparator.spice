@@ -32,20 +32,32 @@ XMSPN DIP LP CAPP VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=
 XMSPP DIP LPB CAPP VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes the high half of the swing
 XMSNN DIN LP CAPN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes the low half of the swing
 XMSNP DIN LPB CAPN VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes the high half of the swing
-XMCP VSS CAPP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate cap, inverted over the integration range
-XMCN VSS CAPN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate cap, inverted over the integration range
+XMCP VSS CAPP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate cap; low-noise decisions must not fit in a 2.5 ns clock phase at ff_hot
+XMCN VSS CAPN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate cap, matches XMCP
+
+* LOW-NOISE CAPACITOR RESET
+* In low-noise mode the capacitors get their own reset, so a 2.5 ns reset phase (MODE raised
+* while CLK still runs at 200 MHz) still starts each evaluation from VDD and no decision can
+* finish inside the 2.5 ns evaluation phase. CLKCB, not CLKC, clocks it to keep CLKC's load as it
+* is in fast mode; CLKCB falls late, so the reset overlaps the first 0.4 ns of integration.
+XMLRP1 CAPRB CLKCB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND of CLKCB and LP
+XMLRP2 CAPRB LP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND of CLKCB and LP
+XMLRN1 CAPRB CLKCB LRX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum NAND of CLKCB and LP
+XMLRN2 LRX LP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum NAND of CLKCB and LP
+XMRCP CAPP CAPRB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 4 kOhm at ss_cold against 0.14 pF, 4.5 time constants in 2.5 ns
+XMRCN CAPN CAPRB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMRCP
 
 * SECOND STAGE
 * CLKCB falls well after CLKC rises (see the clock driver), so the tail turns on only once DIP
 * and DIN have dropped. While they are high the release devices would hold OP and ON low
 * against it, and that crowbar current was most of the switching energy.
-XMLT LT CLKCB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration still inside the delay budget at ss_cold, less crowbar current
+XMLT LT CLKCB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limits the crowbar current, regeneration still inside the delay budget at ss_cold
 XMPP OP ON LT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pull-up
 XMPN ON OP LT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pull-up
 XMNP OP ON VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pull-down
 XMNN ON OP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pull-down
-XMDP OP DIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ DIP releases OP; narrower to cut the crowbar current, gain still enough at ss_cold
-XMDN ON DIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ DIN releases ON; narrower to cut the crowbar current, gain still enough at ss_cold
+XMDP OP DIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DIP releases OP; narrow to cut the crowbar current, gain still enough at ss_cold
+XMDN ON DIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DIN releases ON; narrow to cut the crowbar current, gain still enough at ss_cold
 
 * WIRE LOADS
 CWDP DIP VSS 2f

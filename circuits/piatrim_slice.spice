@@ -10,9 +10,9 @@ xlatch VDD VSS OP ON OUTP OUTN VALID sr_latch
 xgate CLK CLK_ON VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
 
 * ESTIMATED WIRE LOADS
-* about 60 um of metal 1 or 2 at 0.08 fF/um, clock driver to the core
-cwire_clkc CLKC VSS 5f
-cwire_clkcb CLKCB VSS 5f
+* the clock driver abuts the comparator, about 25 um of metal 2 between them
+cwire_clkc CLKC VSS 2f
+cwire_clkcb CLKCB VSS 2f
 * VTRIM runs about 100 um from the string to the core
 cwire_vtrim VTRIM VSS 8f
 cwire_op OP VSS 2f

@@ -1,29 +1,23 @@
 .subckt sr_latch VDD VSS OP ON OUTP OUTN VALID
 
 * INPUT INVERTERS
-* Each comparator output sees exactly the same gates whatever the latch holds.
-XMNIP OPB OP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small load on the comparator latch
-XMPIP OPB OP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the falling edge sets
-XMNIN ONB ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the OP side
-XMPIN ONB ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the OP side
+* Each comparator output sees exactly the same gates whatever the latch holds. OPH and ONH
+* both set the latch and mark a side as high for VALID.
+XMNIP OPH OP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small load on the comparator latch
+XMPIP OPH OP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the falling edge sets
+XMNIN ONH ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the OP side
+XMPIN ONH ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the OP side
 
 * LATCH
 * NAND form of the SR latch, so the inverted inputs set and reset it directly.
-XMNP1 OUTP OPB XP VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ reset edge, paired with the set edge of OUTN
+XMNP1 OUTP OPH XP VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ reset edge, paired with the set edge of OUTN
 XMNP2 XP OUTN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, OUTN is already low before OUTP must fall
-XMPP1 OUTP OPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set edge, inside the 0.2 ns budget at ss_cold
+XMPP1 OUTP OPH VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set edge, inside the 0.2 ns budget at ss_cold
 XMPP2 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holding only
-XMNN1 OUTN ONB XN VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ reset edge, paired with the set edge of OUTP
+XMNN1 OUTN ONH XN VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ reset edge, paired with the set edge of OUTP
 XMNN2 XN OUTP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, OUTP is already low before OUTN must fall
-XMPN1 OUTN ONB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set edge, inside the 0.2 ns budget at ss_cold
+XMPN1 OUTN ONH VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set edge, inside the 0.2 ns budget at ss_cold
 XMPN2 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holding only
-
-* SEPARATION DETECTORS
-* High-threshold inverters, so a side counts only once it is well above the common-mode bump.
-XMNHP OPH OP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lifts the threshold; L=0.5 halves the load on the comparator output
-XMPHP OPH OP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, still strong against the long pull-down
-XMNHN ONH ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lifts the threshold; L=0.5 halves the load on the comparator output
-XMPHN ONH ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, still strong against the long pull-down
 
 * DECISION TERMS
 * SETP = OP high, ON low and OUTN already low. The ON input has a strong pull-down and a weak

@@ -30,8 +30,9 @@ def bench_waveforms(inputs, up_trip, down_trip, spacing, first, delay=1e-9, drop
     Decision m is made at edge first + spacing * m and reads high when its input
     lies above the trip of its ramp direction. In operation the edges ahead of
     the ramp decide on its first input. Inside band (low, high) the decisions
-    alternate instead, as the transistor benches show near the trip. The input moves while CLK is low,
-    0.3 of a period before its edge (operation) or half the spacing before it.
+    alternate instead, as with memory or numerical error near the trip. The
+    input moves while CLK is low, 0.3 of a period before its edge (operation)
+    or half the spacing before it.
     """
     inputs = np.asarray(inputs, dtype=float)
     if spacing == 1:

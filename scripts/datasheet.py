@@ -1,0 +1,144 @@
+"""Datasheet plots and tables from the run folders of a signoff run.
+
+Usage: .venv/bin/python scripts/datasheet.py [RUN_FOLDER]
+RUN_FOLDER defaults to build/signoff/piatrim, as left by `signoff run`. The
+script writes doc/datasheet_figures.md and the PNG files in doc/plots/.
+"""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.]+)")
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def read_figures(folder):
+    """Figures printed by each run: {(bench, where): {name: value}}."""
+    figures = {}
+    spec = folder / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"no run folders under {spec}")
+    for run in sorted(spec.glob("*/*")):
+        if not run.is_dir():
+            continue
+        values = {}
+        for log in ("run.log", "post.log"):
+            path = run / log
+            if path.exists():
+                for line in path.read_text(errors="replace").splitlines():
+                    found = FIGURE_LINE.match(line.strip())
+                    if found:
+                        values[found[1]] = float(found[2])
+        log = run / "run.log"
+        if log.exists():
+            values["cpu_s"] = sum(float(t) for t in ANALYSIS_TIME.findall(log.read_text(errors="replace")))
+        figures[(run.parent.name, run.name)] = values
+    return figures
+
+
+def cpu_table(figures):
+    per_bench = defaultdict(list)
+    for (bench, _), run in figures.items():
+        if "cpu_s" in run:
+            per_bench[bench].append(run["cpu_s"])
+    lines = ["| Bench | Runs | CPU total (min) | Longest run (min) |", "|---|---|---|---|"]
+    total = 0.0
+    for bench in sorted(per_bench):
+        times = per_bench[bench]
+        total += sum(times)
+        lines.append(f"| {bench} | {len(times)} | {sum(times) / 60:.1f} | {max(times) / 60:.1f} |")
+    lines.append(f"| all | {sum(len(t) for t in per_bench.values())} | {total / 60:.1f} | |")
+    return "\n".join(lines)
+
+
+def split_where(where):
+    corner = next((name for name in CORNERS if where == name or where.startswith(name + "_")), where)
+    rest = where[len(corner):].lstrip("_")
+    sample = None
+    if "_sample_" in "_" + rest:
+        rest, _, sample = ("_" + rest).rpartition("_sample_")
+        rest = rest.lstrip("_")
+        sample = int(sample)
+    params = dict(re.findall(r"([a-z]+)_(-?[0-9.]+)", rest))
+    return corner, {key: float(value) for key, value in params.items()}, sample
+
+
+def plot_residual(figures, path):
+    fig, axes = plt.subplots(figsize=(5.5, 3.2))
+    for mode, marker in ((0.0, "o"), (1.0, "s")):
+        for index, corner in enumerate(CORNERS):
+            values = [run["residual_mv"] for (bench, where), run in figures.items()
+                      if bench == "offset" and "residual_mv" in run
+                      and split_where(where)[0] == corner and split_where(where)[1].get("lownoise") == mode]
+            label = f"{'low-noise' if mode else 'fast'}" if index == 0 else None
+            axes.scatter([index + (0.12 if mode else -0.12)] * len(values), values, marker=marker,
+                         label=label, color="C1" if mode else "C0")
+    axes.axhline(1.5, color="red", linewidth=1, label="limit")
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylabel("residual offset (mV)")
+    axes.set_title("Residual offset after trim, mismatch samples (schematic)")
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def plot_pretrim(figures, path):
+    fig, axes = plt.subplots(figsize=(5.5, 3.2))
+    for mode in (0.0, 1.0):
+        values = [run["offset_mv"] for (bench, where), run in figures.items()
+                  if bench == "pretrim" and "offset_mv" in run and split_where(where)[1].get("lownoise") == mode]
+        axes.hist(values, bins=10, alpha=0.6, label=f"{'low-noise' if mode else 'fast'} ({len(values)} samples)")
+    axes.set_xlabel("offset before trim (mV)")
+    axes.set_ylabel("samples")
+    axes.set_title("Input offset before trim, tt (schematic)")
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def table(figures, bench, names):
+    rows = defaultdict(dict)
+    for (name, where), run in figures.items():
+        if name == bench:
+            for figure in names:
+                if figure in run:
+                    rows[where][figure] = run[figure]
+    lines = ["| Run | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    for where in sorted(rows):
+        lines.append(f"| {where} | " + " | ".join(f"{rows[where].get(n, float('nan')):.4g}" for n in names) + " |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else "build/signoff/piatrim")
+    figures = read_figures(folder)
+    out = Path("doc")
+    plot_residual(figures, out / "plots" / "residual_offset.png")
+    plot_pretrim(figures, out / "plots" / "pretrim_offset.png")
+    sections = [
+        "<!-- Generated by scripts/datasheet.py from the run folders of a signoff run; do not edit. -->",
+        f"Figures of the run in `{folder}` (schematic netlists).",
+        "## Delay, fast mode", table(figures, "delay", ["fast_ns", "trip_mv"]),
+        "## Noise (estimate from .noise)", table(figures, "noise", ["lownoise_mv", "fast_mv"]),
+        "## Power", table(figures, "power", ["fast_uw"]),
+        "## Whole macro", table(figures, "macro", ["errors", "ready_us", "trim_side", "trim_code"]),
+        "## Trim range", table(figures, "trim", ["residual_mv", "up_trip_mv", "down_trip_mv", "trim_code"]),
+        "## Residual offset", table(figures, "offset", ["residual_mv", "up_trip_mv", "down_trip_mv", "trim_code"]),
+        "## CPU time of each bench (ngspice analysis time, one thread a run)", cpu_table(figures),
+    ]
+    (out / "datasheet_figures.md").write_text("\n\n".join(sections) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
