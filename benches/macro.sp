@@ -11,7 +11,7 @@ vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
 * +2 mV at the first edge of operation, then alternating; inputs move while CLK is low
 vdiff vdiff 0 pulse(-2m 2m {tops-0.3*tclk} 100p 100p {tclk-100p} {2*tclk})
 
-.tran {tclk/20} {tops+100*tclk}
+.tran {tclk/19.3} {tops+100*tclk}
 .control
 set filetype=binary
 run

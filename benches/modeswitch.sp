@@ -27,7 +27,7 @@ vdiff_slow vdiff_slow 0 pulse(0 4m {tops2-0.3*tslow} 100p 100p {tslow-100p} {2*t
 vmark mark 0 pwl(0 0 {tops-0.5*tfast} 0 {tops-0.5*tfast+1p} 1 {tops+20*tfast} 1 {tops+20*tfast+1p} 0
 + {tops2-0.5*tslow} 0 {tops2-0.5*tslow+1p} 1)
 
-.tran {tfast/20} {tops2+20*tslow}
+.tran {tfast/19.3} {tops2+20*tslow}
 .control
 set filetype=binary
 run

@@ -15,7 +15,7 @@ vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
 vdiff vdiff 0 pwl(0 -10m {t0} -10m {t0+20*tclk} 10m {t0+40*tclk} -10m {t0+41*tclk} -2m
 + {t0+81*tclk} 2m {t0+121*tclk} -2m)
 
-.tran {tclk/20} {tops+122*tclk}
+.tran {tclk/19.3} {tops+122*tclk}
 .control
 set filetype=binary
 run

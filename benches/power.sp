@@ -9,7 +9,7 @@ vmode mode 0 {lownoise*vdd}
 vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
 vdiff vdiff 0 pulse(-2m 2m {tops-0.3*tclk} 100p 100p {tclk-100p} {2*tclk})
 
-.tran {tclk/20} {tops+50*tclk}
+.tran {tclk/19.3} {tops+50*tclk}
 .control
 set filetype=binary
 run

@@ -36,7 +36,7 @@ xload_outp clk outp 0 0 vdd_load vdd_load load_outp sky130_fd_sc_hd__dfxtp_1
 xload_outn clk outn 0 0 vdd_load vdd_load load_outn sky130_fd_sc_hd__dfxtp_1
 xload_valid clk valid 0 0 vdd_load vdd_load load_valid sky130_fd_sc_hd__dfxtp_1
 
-.tran {tclk/20} {tops+161*tclk}
+.tran {tclk/19.3} {tops+161*tclk}
 .control
 set filetype=binary
 run

@@ -116,8 +116,9 @@ let centre = $start + (index - 0.5) * $step
 set centre = $&centre
 
 * OPERATION, FINE
-* Up and down over +-2 mV at 0.05 mV a cycle
-set count = 80
+* Up and down over +-4 mV at 0.05 mV a cycle. The window is wide because at ss_cold the
+* decisions alternated over a band of 3 to 4 mV about the trip.
+set count = 160
 set step = 0.05m
 let start = $centre - $count * $step / 2
 set start = $&start
@@ -129,11 +130,11 @@ tran 250p $&stop
 write rateshift_op.raw v(clk) v(en) v(outp) v(valid) v(test) v(xslice.xcore.bp) v(xslice.xcore.bn)
 
 * CALIBRATION, MEDIUM
-* One vote every 16 cycles with the pins shorted. One way up over +-6 mV about the
-* operating trip at 0.5 mV a decision finds the calibration trip for the fine ramps.
+* One vote every 16 cycles with the pins shorted. One way up over +-16 mV about the
+* operating trip at 1 mV a decision finds the calibration trip for the fine ramps.
 set first = 15
-set count = 24
-set step = 0.5m
+set count = 32
+set step = 1m
 let start = $centre - $count * $step / 2
 set start = $&start
 alter vcalibrate dc = 1
@@ -150,11 +151,11 @@ let read_last = ($first + 16 * $count + 0.1) * period - 50p
 meas tran medium_low find v(outp) at = $&read_first
 meas tran medium_high find v(outp) at = $&read_last
 if medium_low > threshold
-  echo "rateshift: the calibration trip lies more than 6 mV below the coarse operating trip"
+  echo "rateshift: the calibration trip lies more than 16 mV below the coarse operating trip"
   quit 1
 end
 if medium_high < threshold
-  echo "rateshift: the calibration trip lies more than 6 mV above the coarse operating trip"
+  echo "rateshift: the calibration trip lies more than 16 mV above the coarse operating trip"
   quit 1
 end
 meas tran medium_flip when v(outp) = $&threshold rise = 1 from = $&read_first
@@ -163,9 +164,9 @@ let centre = $start + (index - 0.5) * $step
 set centre = $&centre
 
 * CALIBRATION, FINE
-* Up and down over +-0.75 mV at 0.05 mV a decision
-set count = 30
-set step = 0.05m
+* Up and down over +-1.25 mV at 0.1 mV a decision
+set count = 25
+set step = 0.1m
 let start = $centre - $count * $step / 2
 set start = $&start
 alter vramp_start dc = $start

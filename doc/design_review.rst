@@ -111,3 +111,41 @@ says what has been run; "open" rows stand in ``signoff/pending``.
      - Matched inverters between the comparator and the latch.
      - Offset bench sweeps in both directions and prints both trip points.
      - STATE_MEMORY
+   * - S1
+     - A 34 mV range in 63 steps leaves only 14 % of trim-gain spread between the two binding
+       crossings for the 0.75 mV step budget.
+     - high
+     - After the search the ladder is raised by half a step (HALF), so the quantisation error is about
+       half a step either way. The measured trim gain is 0.157 to 0.162 over the crossings, and the tap
+       is 0.135 to 0.144 of VDD.
+     - ``trim_range``, ``dac_tap``; trim gain runs at the crossings
+     - STATE_S1
+   * - S2
+     - The plan did not say whether the trimmed body stays driven after READY; a held body would
+       drift by 1.5 mV in 0.6 ms at 125 C.
+     - high
+     - The selected body stays on VTRIM and the other on VSS until the next calibration, so droop
+       is leakage times the string and switch resistance.
+     - cal_ctrl RTL bench (select lines held after READY); the offset rows measure after READY
+     - fixed
+   * - S3
+     - VALID as OP or ON rises before the decision, so a SAR or a vote can take a stale OUTP.
+     - high
+     - VALID is made in the SR latch from OP high, ON low and OUTN already low (and the mirror term),
+       so it rises only after OUTP and OUTN show the new decision.
+     - ``valid_after_decision`` at every corner, with the planted fault ``valid_from_outputs``
+     - fixed
+   * - S4
+     - VALID is gone by the next rising edge, so the controller can miss it behind its clock tree.
+     - medium
+     - VALID toggles a flag flip-flop clocked by VALID itself; the vote compares it with a copy taken
+       when EN rose, at the next rising edge, and reads the held OUTP there.
+     - cal_ctrl RTL bench (votes with VALID missing); input delays for the flow are not written yet
+     - fixed in RTL; flow open
+   * - S5
+     - The residual offset including decision noise is checked only at tt, while fast-mode noise is
+       largest at ff_hot.
+     - medium
+     - The model bench loops over each corner's noise, step size and noiseless errors.
+     - model bench (not built)
+     - open

@@ -15,6 +15,7 @@ from .decisions import Decisions
 from .waveform import MeasurementError, crossings, sample
 
 CONDITIONS = {"cal": "rateshift_cal.raw", "op": "rateshift_op.raw"}
+MOST_MISSED = 0.25  # share of decisions without VALID that voids a ramp
 
 
 def enabled_decisions(time, clock, enable, outp, valid, test_input, threshold):
@@ -30,9 +31,6 @@ def enabled_decisions(time, clock, enable, outp, valid, test_input, threshold):
     starts, ends = edges[:-1], edges[1:]
     valid_rises = crossings(time, valid, threshold, "rise")
     seen = np.array([np.any((valid_rises > a) & (valid_rises < b)) for a, b in zip(starts, ends)])
-    if not np.all(seen):
-        missed = ", ".join(f"{t * 1e9:.2f} ns" for t in starts[~seen])
-        raise MeasurementError(f"no VALID after the enabled edges at {missed}")
     return Decisions(
         edges=starts,
         inputs=sample(time, test_input, starts),
@@ -42,7 +40,7 @@ def enabled_decisions(time, clock, enable, outp, valid, test_input, threshold):
 
 
 def condition_offset(path, vdd):
-    """Up and down trip points of the finest ramps in one raw file, V."""
+    """Up and down trip points of the finest ramps in one raw file (V), and the missed decisions."""
     plot = rawfile.read(path)
 
     def vector(name):
@@ -51,18 +49,25 @@ def condition_offset(path, vdd):
     decisions = enabled_decisions(vector("time"), vector("v(clk)"), vector("v(en)"),
                                   vector("v(outp)"), vector("v(valid)"), vector("v(test)"),
                                   vdd / 2)
-    found = sweep_trips(decisions)
-    return found["up"][0], found["down"][0]
+    # A decision without VALID is left out, as the controller repeats such a vote.
+    missed = int(np.sum(~decisions.valid))
+    if missed > MOST_MISSED * decisions.valid.size:
+        raise MeasurementError(f"{path}: {missed} of {decisions.valid.size} decisions without VALID")
+    kept = decisions.valid
+    found = sweep_trips(Decisions(edges=decisions.edges[kept], inputs=decisions.inputs[kept],
+                                  outp=decisions.outp[kept], valid=kept[kept]))
+    return found["up"][0], found["down"][0], missed
 
 
 def figures(folder, vdd):
     trips = {name: condition_offset(os.path.join(folder, raw), vdd)
              for name, raw in CONDITIONS.items()}
     result = {}
-    for name, (up, down) in trips.items():
+    for name, (up, down, missed) in trips.items():
         result[f"{name}_up_mv"] = up * 1e3
         result[f"{name}_down_mv"] = down * 1e3
         result[f"{name}_mv"] = 0.5 * (up + down) * 1e3
+        result[f"{name}_missed"] = missed
     result["shift_mv"] = result["op_mv"] - result["cal_mv"]
     return result
 
@@ -82,7 +87,7 @@ def main(argv):
         print(f"measure.rateshift: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

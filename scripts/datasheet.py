@@ -15,7 +15,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.]+)")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -37,9 +36,11 @@ def read_figures(folder):
                     found = FIGURE_LINE.match(line.strip())
                     if found:
                         values[found[1]] = float(found[2])
-        log = run / "run.log"
-        if log.exists():
-            values["cpu_s"] = sum(float(t) for t in ANALYSIS_TIME.findall(log.read_text(errors="replace")))
+        # one thread a run, so the span from the deck to the last file written is its CPU time
+        deck = run / "run.sp"
+        if deck.exists():
+            last = max(path.stat().st_mtime for path in run.iterdir())
+            values["cpu_s"] = last - deck.stat().st_mtime
         figures[(run.parent.name, run.name)] = values
     return figures
 
@@ -134,7 +135,7 @@ def main(argv):
         "## Whole macro", table(figures, "macro", ["errors", "ready_us", "trim_side", "trim_code"]),
         "## Trim range", table(figures, "trim", ["residual_mv", "up_trip_mv", "down_trip_mv", "trim_code"]),
         "## Residual offset", table(figures, "offset", ["residual_mv", "up_trip_mv", "down_trip_mv", "trim_code"]),
-        "## CPU time of each bench (ngspice analysis time, one thread a run)", cpu_table(figures),
+        "## CPU time of each bench (time from deck to last output, one thread a run)", cpu_table(figures),
     ]
     (out / "datasheet_figures.md").write_text("\n\n".join(sections) + "\n")
     return 0

@@ -11,7 +11,7 @@ from rawwriter import write
 CASES = Path(__file__).parent / "cases"
 PERIOD = 5e-9
 VDD = 1.8
-CAL_STEP = 0.05e-3
+CAL_STEP = 0.1e-3
 OP_STEP = 0.05e-3
 
 
@@ -67,8 +67,9 @@ def bench_waveforms(inputs, up_trip, down_trip, spacing, first, delay=1e-9, drop
     valid = np.zeros_like(time)
     for number, edge in enumerate(edges[:-1]):
         after = time >= edge + delay
-        outp[after] = VDD if decided[number] else 0.0
+        # a decision without VALID leaves the latch as it was
         if number not in drop_valid:
+            outp[after] = VDD if decided[number] else 0.0
             valid[after & (time < edge + delay + 1e-9)] = VDD
     return {"time": time, "v(clk)": clock, "v(en)": enable, "v(outp)": outp,
             "v(valid)": valid, "v(test)": test}
@@ -79,9 +80,9 @@ def write_bench(folder, cal_trips, op_trips, cal_centre=None, op_centre=None, **
     cal_centre = np.mean(cal_trips) + 0.3 * CAL_STEP if cal_centre is None else cal_centre
     op_centre = np.mean(op_trips) + 0.3 * OP_STEP if op_centre is None else op_centre
     write(folder / "rateshift_cal.raw",
-          bench_waveforms(ramp(cal_centre, 30, CAL_STEP), *cal_trips, spacing=16, first=15, **options))
+          bench_waveforms(ramp(cal_centre, 25, CAL_STEP), *cal_trips, spacing=16, first=15, **options))
     write(folder / "rateshift_op.raw",
-          bench_waveforms(ramp(op_centre, 80, OP_STEP), *op_trips, spacing=1, first=2, **options))
+          bench_waveforms(ramp(op_centre, 160, OP_STEP), *op_trips, spacing=1, first=2, **options))
 
 
 def printed(capsys):
@@ -144,13 +145,13 @@ def test_alternating_band_gives_its_middle(signoff_env, capsys):
 
 
 def test_only_enabled_edges_make_calibration_decisions(tmp_path):
-    waveforms = bench_waveforms(ramp(0.0, 30, CAL_STEP), 0.112e-3, 0.112e-3, spacing=16, first=15)
+    waveforms = bench_waveforms(ramp(0.0, 25, CAL_STEP), 0.112e-3, 0.112e-3, spacing=16, first=15)
     decisions = rateshift.enabled_decisions(
         waveforms["time"], waveforms["v(clk)"], waveforms["v(en)"], waveforms["v(outp)"],
         waveforms["v(valid)"], waveforms["v(test)"], VDD / 2)
-    assert decisions.edges.size == 61
+    assert decisions.edges.size == 51
     assert np.diff(decisions.edges) == pytest.approx(16 * PERIOD, abs=0.1e-9)
-    assert decisions.inputs == pytest.approx(ramp(0.0, 30, CAL_STEP))
+    assert decisions.inputs == pytest.approx(ramp(0.0, 25, CAL_STEP))
 
 
 def test_a_late_decision_is_still_read(signoff_env, capsys):
@@ -171,7 +172,7 @@ def test_missing_raw_fails(signoff_env):
 
 def test_garbled_raw_fails(signoff_env):
     write_bench(signoff_env, (1e-3, 1e-3), (1e-3, 1e-3))
-    (signoff_env / "rateshift_op.raw").write_bytes((CASES / "rateshift_garbled.raw").read_bytes())
+    (signoff_env / "rateshift_op.raw").write_bytes((CASES / "rateshift_garbled.bin").read_bytes())
     assert rateshift.main(["rateshift"]) == 1
 
 
@@ -187,8 +188,21 @@ def test_ramp_that_misses_the_trip_fails(signoff_env):
     assert rateshift.main(["rateshift"]) == 1
 
 
-def test_enabled_edge_without_valid_fails(signoff_env):
-    write_bench(signoff_env, (1e-3, 1e-3), (1e-3, 1e-3), drop_valid=(7,))
+def test_decision_without_valid_is_left_out(signoff_env, capsys):
+    # decision 13 of the calibration ramp is the first above the trip, and its latch still
+    # holds the low decision before it
+    write_bench(signoff_env, (1.013e-3, 1.013e-3), (1.013e-3, 1.013e-3), drop_valid=(13,))
+    assert rateshift.main(["rateshift"]) == 0
+    values = printed(capsys)
+    assert values["cal_missed"] == 1
+    assert values["op_missed"] == 1
+    # the up trip falls halfway across the gap, 0.993 to 1.193 mV
+    assert values["cal_up_mv"] == pytest.approx(1.093, abs=0.01)
+    assert values["cal_down_mv"] == pytest.approx(1.013, abs=CAL_TOLERANCE)
+
+
+def test_many_decisions_without_valid_fail(signoff_env):
+    write_bench(signoff_env, (1e-3, 1e-3), (1e-3, 1e-3), drop_valid=range(0, 51, 3))
     assert rateshift.main(["rateshift"]) == 1
 
 

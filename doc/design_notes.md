@@ -86,3 +86,26 @@ from schematic simulations named in each entry.
 - Cause: d_cosim gives the Verilog no reset edge, and the gate was closed while the state was unknown.
 - Fix: RST_N low opens the clock gate by itself, and the VALID flag and the CAL request are reset
   from the synchronised reset. The Icarus reset test starts the same way.
+
+## Low-noise decisions finished at 200 MHz
+- Failed: in the mode-change run at tt (MODE raised 1 us before CLK slows), the low-noise
+  recalibration counted votes made at 200 MHz, ended at code 31 instead of 35, and 7 of 20 low-noise
+  decisions at -2 mV were wrong.
+- Cause: a low-noise decision took 1.8 to 2.6 ns from CLK to VALID, so it fitted in the 2.5 ns phase
+  of the fast clock, and the 0.5 um reset devices could not recharge the low-noise capacitors in a
+  2.5 ns reset phase, which made the next decision faster still. The vote repeat on a missing VALID
+  never came into play.
+- Fix: low-noise capacitors of W = L = 4 um (CLK to VALID now 3.4 ns at tt and ff_hot, 4.2 ns at
+  ss_cold at 25 MHz), and their own reset devices clocked by CLKCB and enabled by LP, so every
+  evaluation starts from VDD. The valid bench shows no VALID in low-noise mode at 200 MHz at tt,
+  ss_cold and ff_hot. The low-noise noise estimate fell to 0.16 to 0.19 mV, and the fast-mode delay at
+  ss_cold rose from 1.68 to 1.78 ns (the NAND on CLKCB).
+
+## Time step collapsed at a clock edge
+- Failed: a scratch deck with a 40 ns clock stopped with "timestep too small" exactly at the third
+  rising clock edge, whatever the integration method or tolerances.
+- Cause: with .tran 20p the time steps accumulate rounding error, so the simulator arrived
+  4e-21 s short of the breakpoint and tried to close the gap with a step far below its minimum.
+- Fix: a maximum step that does not divide the clock period. The whole-macro benches use tclk/20
+  only as the print step of a run whose steps are set by edges, and ran clean; decks written since
+  use a step like 19.3 ps.
