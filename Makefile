@@ -12,7 +12,7 @@ LOWNOISE_fast := 0
 LOWNOISE_lownoise := 1
 LOWNOISE = $(or $(LOWNOISE_$(MODE)),$(error MODE must be fast or lownoise))
 
-.PHONY: all venv rtl pytest sim corners mc signoff pending test clean
+.PHONY: all venv rtl pytest sim corners mc rateshift datasheet signoff pending test clean
 
 all: rtl
 
@@ -41,6 +41,14 @@ corners: venv rtl
 # fixed-seed mismatch run of the residual offset
 mc: venv rtl
 	signoff sim $(CONFIG) offset --corner $(CORNER) --at lownoise=$(LOWNOISE) --samples 30 --seed $(SEED)
+
+# offset of one trim code under calibration and under operating conditions (about 8 CPU-minutes a run)
+rateshift: venv rtl
+	signoff sim sweeps/sweeps.toml rateshift --corner $(CORNER) --samples 4
+
+# datasheet tables and plots from the last whole signoff run
+datasheet: venv
+	$(PY) scripts/datasheet.py build/signoff/piatrim
 
 signoff: venv rtl
 	signoff run $(CONFIG)

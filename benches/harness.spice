@@ -7,9 +7,11 @@
 .option klu
 
 * CLOCK AND TIMING
-* tcal holds a noiseless calibration with margin: 7 steps of L votes, 16 cycles a vote
+* tcal holds a noiseless calibration (7 steps of L votes, 16 cycles a vote, 2.35 us fast and 9.9 us
+* low-noise at tt) with room for repeated votes: near the trip point a fast-mode decision at ss_cold
+* can outlast the 2.5 ns clock phase, and its vote is then taken again
 .param tclk={lownoise > 0.5 ? 40n : 5n}
-.param tcal={lownoise > 0.5 ? 10.4u : 2.8u}
+.param tcal={lownoise > 0.5 ? 11.6u : 4u}
 .param tops={floor(tcal/tclk + 0.5)*tclk}
 
 * SUPPLIES

@@ -7,7 +7,7 @@
 .param tfast=5n tslow=40n
 .param tmode={tops+30*tfast}
 .param tswitch={tmode+1u}
-.param tops2={tswitch+260*tslow}
+.param tops2={tswitch+290*tslow}
 
 * CLOCK
 * 200 MHz until tswitch, then 25 MHz

@@ -1,7 +1,8 @@
 .subckt input_short VDD VSS INP INN VCM GP GN SHORT SHORTB
 
 * Low-Vt gates, because standard-Vt gates passing VDD/2 at ss_cold reach tens of
-* kOhm. 4/8 um measures 2.8 kOhm there against the 3 kOhm allowed. The shorting
+* kOhm. 4/8 um measures 2.82 kOhm there against the 3 kOhm allowed (0.57 kOhm at tt,
+* 0.38 kOhm at ff_hot, switch_res bench). The shorting
 * gates repeat the series gates, so GP and GN see the same impedance and kickback
 * path in calibration as in operation.
 

@@ -1,9 +1,9 @@
 .subckt trim_dac VDD VSS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VTRIM
 
-* Upper segment length sets the tap ratio, and it is the one value to change when
-* the trim gain of the input pair is known. 16.8 um gives VTAP = 0.14 VDD and about
-* 11 uA at tt. The ratio must stay at or below 0.15, so that VTAP is under 0.3 V at
-* 1.98 V and the body junctions stay off when hot.
+* The upper segment length sets the tap ratio. 16.8 um gives VTAP = 0.135 to 0.144 VDD over the
+* corners and about 11 uA at tt. With the pair's trim gain of 0.157 to 0.162 that is about 34 mV
+* of range at ff, 125 C, 1.62 V and 0.72 mV steps at ss, -40 C, 1.98 V. The ratio must stay at or
+* below 0.15, so that VTAP is under 0.3 V at 1.98 V and the body junctions stay off when hot.
 .param upper_length = 16.8
 
 * UPPER DIVIDER
