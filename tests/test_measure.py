@@ -274,3 +274,69 @@ def test_bench_fails_without_supply_setting(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert bench.main(["bench", "offset"]) == 1
+
+
+# DELAY BENCH
+
+def delay_bench_raws(folder, trip, delay, vdd=1.8, period=5e-9):
+    """Staircase and alternating runs of a comparator with a known trip point and delay."""
+    staircase = trip - 1.5e-3 + np.arange(30) * 0.1e-3
+    alternate = trip + np.array([1e-3, -1e-3] * 5)
+    for name, inputs in (("staircase.raw", staircase), ("alternate.raw", alternate)):
+        time, clock, outp, outn, valid, vdiff = macro_waveforms(trip, inputs, period, vdd)
+        cycle = np.floor(time / period).astype(int)
+        phase = time - cycle * period
+        count = inputs.size
+        now = np.where(inputs[np.clip(cycle, 0, count - 1)] > trip, vdd, 0.0)
+        before = np.where(inputs[np.clip(cycle - 1, 0, count - 1)] > trip, vdd, 0.0)
+        outp = np.where(phase > delay, now, before)
+        write(folder / name, {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": vdd - outp,
+                              "v(valid)": valid, "v(inps)": 0.9 + vdiff, "v(inns)": np.full_like(time, 0.9)})
+
+
+@pytest.mark.parametrize("trip", [0.35e-3, -0.62e-3])
+def test_delay_bench_figures(tmp_path, monkeypatch, capsys, trip):
+    delay_bench_raws(tmp_path, trip, 1.3e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "delay"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["trip_mv"]) == pytest.approx(trip * 1e3, abs=0.051)
+    # both steps fall between samples 12.5 ps apart, so the clock crosses half a sample early
+    # and the outputs half a sample late
+    assert float(printed["fast_ns"]) == pytest.approx(1.3 + 0.0125, abs=0.002)
+
+
+def test_delay_bench_fails_without_its_staircase(tmp_path, monkeypatch):
+    delay_bench_raws(tmp_path, 0.0, 1.3e-9)
+    (tmp_path / "staircase.raw").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "delay"]) == 1
+
+
+# MACRO BENCHES
+
+def macro_bench_raw(path, ready_falls, vdd=1.8, period=5e-9):
+    inputs = np.array([2e-3, -2e-3] * 10)
+    time, clock, outp, outn, valid, vdiff = macro_waveforms(0.0, inputs, period, vdd)
+    mark = np.where(((time > 1.5 * period) & (time < 8.5 * period)) | (time > 11.5 * period), 1.0, 0.0)
+    ready = np.full_like(time, vdd)
+    if ready_falls:
+        ready[(time > 9 * period) & (time < 10 * period)] = 0.0
+    vectors = {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn, "v(valid)": valid,
+               "v(vdiff)": vdiff, "v(mark)": mark, "v(ready)": ready}
+    for bit in range(7):
+        vectors[f"v(trim{bit})"] = np.zeros_like(time)
+    write(path, vectors)
+
+
+@pytest.mark.parametrize("ready_falls, expected", [(True, 0), (False, 1)])
+def test_a_second_window_needs_a_recalibration(tmp_path, monkeypatch, capsys, ready_falls, expected):
+    macro_bench_raw(tmp_path / "bench.raw", ready_falls)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "modeswitch"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["errors"]) == expected
+    assert int(printed["decisions"]) == 15

@@ -109,3 +109,27 @@ from schematic simulations named in each entry.
 - Fix: a maximum step that does not divide the clock period. The whole-macro benches use tclk/20
   only as the print step of a run whose steps are set by edges, and ran clean; decks written since
   use a step like 19.3 ps.
+
+## Calibration ran past its window at ss_cold
+- Failed: in the offset bench at ss_cold (fast mode, sample 1), READY rose at 3.15 us, after the
+  input search had started at 2.8 us, so the run gave no figure.
+- Cause: near the trip point a fast-mode decision at ss_cold outlasts the 2.5 ns clock phase, so
+  VALID does not rise and the controller takes the vote again, 80 ns later. The simulation has no
+  noise, so the same near-balanced vote can miss VALID several times in a row; about ten repeats
+  were seen.
+- Fix, in the benches: the calibration window is 4 us in fast mode and 11.6 us in low-noise mode.
+  The circuit still misses VALID near the trip at ss_cold; a faster VALID path or a longer
+  evaluation phase during calibration is open.
+
+## Calibration sees a quieter trim node than operation
+- Failed: the offset of one trim code moved by +0.4 to +1.6 mV at tt, and by about 6 mV at ss_cold,
+  between calibration conditions and operation (calibration-to-operation bench, earlier circuits).
+- Cause, in part: the junction charge of the input pair kicks its p-well down at each evaluation and
+  up at each reset. The grounded body recovers at once, but the trimmed body sits behind the
+  string's resistance and the 0.45 pF hold capacitor, which do not settle within a 5 ns cycle. At
+  full rate the trimmed body starts each evaluation about 5 mV higher than after 15 quiet cycles
+  (two slices side by side, tt, ss_cold and ff_hot), about 0.8 mV at the input.
+- Fix: open. Candidates are a larger hold capacitance with the string current to settle it, the
+  same source impedance on both bodies, or smaller drain and source junctions on the pair. The 6 mV
+  at ss_cold is not explained by the body alone and needs a closer look at the decisions there,
+  which alternate over a band of 3 to 4 mV.
