@@ -85,4 +85,4 @@ CPU_TABLE
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | doc/ | design review table, design notes and the datasheet |
 
-The Python packages come from PyPI (numpy, scipy, matplotlib, pytest, cocotb) into `.venv`.
+The Python packages (numpy, matplotlib, pytest) come from PyPI into `.venv`; scipy and cocotb join them with the model and its bench.

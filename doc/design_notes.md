@@ -133,3 +133,12 @@ from schematic simulations named in each entry.
   same source impedance on both bodies, or smaller drain and source junctions on the pair. The 6 mV
   at ss_cold is not explained by the body alone and needs a closer look at the decisions there,
   which alternate over a band of 3 to 4 mV.
+
+## False comparator memory at the default tolerance
+- Failed: slow ramps up and down over +-6 mV at 200 MHz (slice alone, bodies grounded, nominal
+  devices) gave decisions in patterns such as 100100 and 1110111 from -1.4 to +6 mV at tt and over
+  the whole +-6 mV at ss_cold, as if the comparator remembered its last decisions.
+- Cause: ngspice's default reltol of 1e-3 allows errors of about a millivolt on nodes near VDD/2,
+  the size of the input being resolved.
+- Fix: reltol=1e-4 for every simulation of the sign-off. The same ramps then trip cleanly at 0 mV in
+  both directions at tt and ss_cold, for about 1.6 times the CPU time.
