@@ -23,9 +23,9 @@ einn inn_source cm_source vdiff 0 -0.5
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* up and down over +-24 mV at 0.6 mV a cycle
+* up and down over +-20 mV at 1 mV a cycle, which is fine enough for a spread of several mV
 .param t0={tops-0.3*tclk}
-vdiff vdiff 0 pwl(0 -24m {t0} -24m {t0+80*tclk} 24m {t0+160*tclk} -24m)
+vdiff vdiff 0 pwl(0 -20m {t0} -20m {t0+40*tclk} 20m {t0+80*tclk} -20m)
 vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
 
 xinput vdd 0 inp inn vcm gp gn 0 high input_short
@@ -36,7 +36,7 @@ xload_outp clk outp 0 0 vdd_load vdd_load load_outp sky130_fd_sc_hd__dfxtp_1
 xload_outn clk outn 0 0 vdd_load vdd_load load_outn sky130_fd_sc_hd__dfxtp_1
 xload_valid clk valid 0 0 vdd_load vdd_load load_valid sky130_fd_sc_hd__dfxtp_1
 
-.tran {tclk/19.3} {tops+161*tclk}
+.tran {tclk/19.3} {tops+81*tclk}
 .control
 set filetype=binary
 run
