@@ -140,5 +140,7 @@ from schematic simulations named in each entry.
   the whole +-6 mV at ss_cold, as if the comparator remembered its last decisions.
 - Cause: ngspice's default reltol of 1e-3 allows errors of about a millivolt on nodes near VDD/2,
   the size of the input being resolved.
-- Fix: reltol=1e-4 for every simulation of the sign-off. The same ramps then trip cleanly at 0 mV in
-  both directions at tt and ss_cold, for about 1.6 times the CPU time.
+- Fix: reltol=3e-4 for every simulation of the sign-off. At 1e-4 the same ramps trip cleanly at
+  0 mV in both directions at tt and ss_cold; at 3e-4 they do too at ss_cold, and at tt one or two
+  decisions within 0.2 mV of the trip still flip. 1e-4 made the whole sign-off run about 1.7 times
+  longer, past what CI allows, so 3e-4 was taken and the 0.2 mV is part of each offset figure.
