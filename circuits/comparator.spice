@@ -32,20 +32,8 @@ XMSPN DIP LP CAPP VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=
 XMSPP DIP LPB CAPP VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes the high half of the swing
 XMSNN DIN LP CAPN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes the low half of the swing
 XMSNP DIN LPB CAPN VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes the high half of the swing
-XMCP VSS CAPP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate cap; low-noise decisions must not fit in a 2.5 ns clock phase at ff_hot
-XMCN VSS CAPN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate cap, matches XMCP
-
-* LOW-NOISE CAPACITOR RESET
-* In low-noise mode the capacitors get their own reset, so a 2.5 ns reset phase (MODE raised
-* while CLK still runs at 200 MHz) still starts each evaluation from VDD and no decision can
-* finish inside the 2.5 ns evaluation phase. CLKCB, not CLKC, clocks it to keep CLKC's load as it
-* is in fast mode; CLKCB falls late, so the reset overlaps the first 0.4 ns of integration.
-XMLRP1 CAPRB CLKCB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND of CLKCB and LP
-XMLRP2 CAPRB LP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND of CLKCB and LP
-XMLRN1 CAPRB CLKCB LRX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum NAND of CLKCB and LP
-XMLRN2 LRX LP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum NAND of CLKCB and LP
-XMRCP CAPP CAPRB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 4 kOhm at ss_cold against 0.14 pF, 4.5 time constants in 2.5 ns
-XMRCN CAPN CAPRB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMRCP
+XMCP VSS CAPP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate cap, inverted over the integration range
+XMCN VSS CAPN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate cap, inverted over the integration range
 
 * SECOND STAGE
 * CLKCB falls well after CLKC rises (see the clock driver), so the tail turns on only once DIP

@@ -87,19 +87,21 @@ from schematic simulations named in each entry.
 - Fix: RST_N low opens the clock gate by itself, and the VALID flag and the CAL request are reset
   from the synchronised reset. The Icarus reset test starts the same way.
 
-## Low-noise decisions finished at 200 MHz
+## Low-noise decisions finish at 200 MHz
 - Failed: in the mode-change run at tt (MODE raised 1 us before CLK slows), the low-noise
   recalibration counted votes made at 200 MHz, ended at code 31 instead of 35, and 7 of 20 low-noise
   decisions at -2 mV were wrong.
-- Cause: a low-noise decision took 1.8 to 2.6 ns from CLK to VALID, so it fitted in the 2.5 ns phase
-  of the fast clock, and the 0.5 um reset devices could not recharge the low-noise capacitors in a
-  2.5 ns reset phase, which made the next decision faster still. The vote repeat on a missing VALID
-  never came into play.
-- Fix: low-noise capacitors of W = L = 4 um (CLK to VALID now 3.4 ns at tt and ff_hot, 4.2 ns at
-  ss_cold at 25 MHz), and their own reset devices clocked by CLKCB and enabled by LP, so every
-  evaluation starts from VDD. The valid bench shows no VALID in low-noise mode at 200 MHz at tt,
-  ss_cold and ff_hot. The low-noise noise estimate fell to 0.16 to 0.19 mV, and the fast-mode delay at
-  ss_cold rose from 1.68 to 1.78 ns (the NAND on CLKCB).
+- Cause: a low-noise decision takes 1.8 to 2.6 ns from CLK to VALID, so it fits in the 2.5 ns phase
+  of the fast clock, and the 0.5 um reset devices cannot recharge the low-noise capacitors in a
+  2.5 ns reset phase, which makes the next decision faster still. The vote repeat on a missing VALID
+  never comes into play.
+- Tried: low-noise capacitors of W = L = 4 um with their own reset devices, clocked first by CLKCB
+  and then by CLKC through a NOR with LPB. CLK to VALID rose to 3.4 ns at tt and ff_hot and 4.2 ns at
+  ss_cold at 25 MHz, and no VALID rose in low-noise mode at 200 MHz at any corner, but slow ramps in
+  low-noise mode at 25 MHz then gave decisions that did not follow the input over the whole +-6 mV
+  (tt, reltol 3e-4 and 1e-4), where the smaller capacitors give a clean trip.
+- State: reverted to the 2/2 um capacitors; the mode-change case stays open. The larger
+  capacitors need the second stage's timing reworked for the longer integration.
 
 ## Time step collapsed at a clock edge
 - Failed: a scratch deck with a 40 ns clock stopped with "timestep too small" exactly at the third
