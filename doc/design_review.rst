@@ -30,7 +30,7 @@ says what has been run; "open" rows stand in ``signoff/pending``.
      - No flip-flop is clocked after READY, own clock driver, the controller's clock gate is a kit
        cell inside the slice, load flip-flops on their own supply.
      - ``power_fast``
-     - STATE_POWER
+     - met at tt (README)
    * - 3
      - A CAL edge after READY reaches a stopped clock and is lost.
      - medium
@@ -42,63 +42,63 @@ says what has been run; "open" rows stand in ``signoff/pending``.
      - high
      - Own clock driver and SR latch.
      - ``delay_fast`` at ss_cold
-     - STATE_DELAY
+     - met (1.68 ns at ss_cold)
    * - 5
      - A 1 mV input about zero instead of about the trip point misses one polarity.
      - medium
      - The delay bench finds the trip point first, then applies trip plus and minus 1 mV.
      - delay bench; delay measurement tests
-     - STATE_TRIP
+     - built; tests pass
    * - 6
      - A 0.15 V tap gives only 20 to 31 mV of range at ff, 125 C, 1.62 V, low-noise.
      - high
      - Tap set from the trim gain measured at the two binding crossings.
      - ``trim_range``; trim gain run recorded in the datasheet
-     - STATE_TAP
+     - gain measured; range open
    * - 7
      - The settling rule was taken from the MSB step, but bit 4 landing on code 48 is slower.
      - medium
      - Hold capacitor sized against each step's destination code.
      - Settling run at ss_cold printing the error at each vote.
-     - STATE_SETTLE
+     - met (0.099 LSB)
    * - 8
      - Kickback charge into the held body, times the trim gain, was under-counted by a factor of 2.
      - medium
      - Input finger width bounded by the hold capacitance and duty cycle.
      - Calibration-to-operation run of finding 12; offset rows at full rate.
-     - STATE_KICK
+     - open (5 mV on the body)
    * - 9
      - MODE raised while CLK is still fast: low-noise decisions do not complete and a stale output is
        voted.
      - medium
      - A vote whose VALID was not seen is repeated; the pin table requires the slow clock first.
      - ``function_typical`` (MODE rises 1 us before CLK slows); cocotb case.
-     - STATE_MODE
+     - open
    * - 10
      - .noise has no operating point in either clock phase.
      - medium
      - A separate operating point holds the integration nodes at their mid-integration voltage.
      - ``noise_lownoise``, ``noise_fast``; noise integration test.
-     - STATE_NOISE
+     - met (estimate)
    * - 11
      - Recalibrating for every trial of an offset search costs about 220 CPU-minutes.
      - medium
      - One calibration a run, the input searched by slow ramps in the same transient.
      - CPU table in the README.
-     - STATE_CPU
+     - table in README
    * - 12
      - The offset under calibration (shorted, 1 in 16) differs from operation (pins, full rate) by
        2 to 4 mV rms because the tail node starts from a rate-dependent voltage.
      - high
      - Tail-node reset; the same gate size and source impedance in both paths.
      - Calibration-to-operation run at tt and ss_cold with mismatch seeds.
-     - STATE_RATE
+     - open (run recorded)
    * - 13
      - Standard-Vt input gates stop conducting at VCM = VDD/2 at ss_cold.
      - high
      - Low-Vt transmission gates, at most 3 kOhm at ss_cold.
      - Switch resistance bench; ``macro_fast`` and the offset rows at ss_cold.
-     - STATE_SWITCH
+     - met (2.82 kOhm)
    * - 14
      - A model fitted at 10 and 100 mV misses the 1 mV delay at ss_cold by 20 %.
      - medium
@@ -110,7 +110,7 @@ says what has been run; "open" rows stand in ``signoff/pending``.
      - low
      - Matched inverters between the comparator and the latch.
      - Offset bench sweeps in both directions and prints both trip points.
-     - STATE_MEMORY
+     - built; both trips printed
    * - S1
      - A 34 mV range in 63 steps leaves only 14 % of trim-gain spread between the two binding
        crossings for the 0.75 mV step budget.
@@ -119,7 +119,7 @@ says what has been run; "open" rows stand in ``signoff/pending``.
        half a step either way. The measured trim gain is 0.157 to 0.162 over the crossings, and the tap
        is 0.135 to 0.144 of VDD.
      - ``trim_range``, ``dac_tap``; trim gain runs at the crossings
-     - STATE_S1
+     - fixed; range open
    * - S2
      - The plan did not say whether the trimmed body stays driven after READY; a held body would
        drift by 1.5 mV in 0.6 ms at 125 C.

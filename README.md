@@ -49,7 +49,32 @@ clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronousl
 | READY | out | high once calibration has finished |
 | TRIM[6:0] | out | side (TRIM[6] = 1 when BP is trimmed) and code found by the last calibration |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet) with junction areas and
+estimated wire loads, and noise figures are estimates from .noise. The source column names the run.
+"Sign-off run" is the whole `signoff run signoff/piatrim.toml` of commit 9122d2c in a clean clone
+(reltol 3e-4); the block benches were run with `signoff sim` on the circuits of the second power
+pass. Rows not met stand in `signoff/pending` with their figures.
+
+| Row | Limit | Figure | Source run | State |
+|---|---|---|---|---|
+| Residual offset after trim, fast, 6 samples a corner | 1.5 mV | tt 1.48, ff_hot 0.58, ss_cold up to 5.8 mV and beyond the search for two samples | sign-off run | open |
+| Residual offset after trim, low-noise | 1.5 mV | tt 1.48, ss_cold up to 4.8 mV; four calibrations not finished in the window | sign-off run | open |
+| Trim range, +-30 mV added | 1.5 mV | 0.88 (ss_cold, -30 mV, fast), 1.02 (tt, -30 mV, fast); the other cases in the run | sign-off run | see pending |
+| Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.68 ns at ss_cold | delay bench at ss_cold | met |
+| Low-noise noise (estimate) | 0.4 mV rms | 0.26 tt, 0.24 ss_cold, 0.32 ff_hot | noise bench | met |
+| Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.64 tt, 0.47 ss_cold, 0.86 ff_hot | noise bench | met |
+| Power, fast, 200 MHz, tt | 100 uW | 95.7 uW | power bench at tt | met |
+| Whole macro, mode change at tt | 0 errors | 7 of 40 wrong | modeswitch bench at tt, reltol 1e-3, before the tolerance change | open |
+| Whole macro, 20 mV added | 0 errors | 0 at tt in both modes | macro bench at tt, reltol 1e-3 | see pending |
+| Trim gain at the binding crossings | | 0.157 (ff, 125 C, 1.62 V, low-noise), 0.162 (ss, -40 C, 1.98 V, fast) | trim_gain bench | recorded |
+| Input gate resistance at VCM, ss_cold | 3 kOhm | 2.82 kOhm | switch_res bench | met |
+| Trim node settling, worst vote | 0.25 LSB | 0.099 LSB at ss_cold | settle bench | met |
+
+`make datasheet` writes the per-run figures of a sign-off run, its row table and its plots into
+doc/datasheet_figures.md and doc/plots/. The datasheet (doc/datasheet.md) records the trim gain,
+settling and calibration-to-operation runs with their commands.
 
 ## Commands
 
@@ -71,7 +96,27 @@ and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN me
 that failed stands in `signoff/pending`, which lists every unmet row with its figure and reason and
 every part of the specification not built yet.
 
-CPU_TABLE
+## CPU time
+
+One sign-off run holds about 160 ngspice runs. In the clean-clone run of commit 9122d2c on this
+8-thread machine, eight runs at a time and one thread a run, the times below were measured from
+each deck to its last output. That run had not finished when this table was written, so the
+benches marked "alone" carry the time of a single run made while designing, at the tolerance named.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| offset, fast | 18 | 10 to 13 (eight at once) |
+| offset, low-noise | 18 | 8 to 12 (eight at once) |
+| trim | 12 | 20 or more (eight at once) |
+| macro | 6 | 5.5 fast and 3.6 low-noise (alone, reltol 1e-3) |
+| modeswitch | 1 | about 17 (alone, reltol 1e-3) |
+| power | 1 | 4.3 (alone, reltol 1e-3) |
+| pretrim | 40 | under 2 (alone) |
+| delay, noise, valid, dac, settle, switch_res | 3 each | under 1 (alone) |
+
+The 36 offset runs took about 50 minutes of the wall clock, so the whole run is expected near 110
+minutes against CI's 120; cutting it is open work. The tighter tolerance costs about 1.6 times the
+default one.
 
 ## Repository
 

@@ -13,7 +13,7 @@ are in plots/.
 |---|---|---|---|
 | comparator | input pair | nfet_01v8_lvt, 2 fingers of 3/0.5 um a side, each side in its own 36 um2 p-well | overdrive at VCM = 0.81 V cold, trim gain, kickback into the hold node |
 | comparator | first-stage tails | 0.5/0.5 um (both modes) and 0.42/0.5 um (fast only) | long tails set the current and the integration window |
-| comparator | low-noise capacitors | nfet gate, 4/4 um a side, reset by their own 1.5 um PMOS | no low-noise decision finishes in a 2.5 ns phase |
+| comparator | low-noise capacitors | nfet gate, 2/2 um a side, switched onto DIP and DIN by 0.5 um gates | longer integration in low-noise mode |
 | clock_driver | CLKCB delay | one 0.42/1 um pull-up | the latch tail turns on after DIP and DIN have dropped |
 | trim_dac | string | 64 units of res_high_po 2.85/1.9 um (about 360 Ohm), half unit shorted by a 40 um switch until HALF | 11 uA at tt, settling at code 48 |
 | trim_dac | upper divider | 8 segments of 0.35/16.8 um | tap at 0.135 to 0.144 VDD |

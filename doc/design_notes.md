@@ -30,6 +30,17 @@ from schematic simulations named in each entry.
   the clock driver, smaller reset, release and latch devices, and minimum-size VALID logic. The three
   blocks came to 208, 87 and 69 fJ (about 73 uW). Delay at ss_cold went from 1.31 to 1.44 ns.
 
+## Macro still over its power budget
+- Failed: the whole macro drew 107 uW at tt, 200 MHz, fast mode after the first power pass (power
+  bench). Split by supply: comparator with its body switches 42.2 uW, clock driver 24.1, SR latch
+  15.5, DAC string 19.7, kit clock gate 2.6, the controller's pin loads 3.0.
+- Cause: 5 fF wire estimates on CLKC and CLKCB at the slice level repeated the ones inside the
+  blocks, the latch had separate high-threshold detectors on OP and ON, and CLKCB came from a NAND
+  that loaded CLKC.
+- Fix: 2 fF slice-level estimates (the driver abuts the comparator), the latch's input inverters
+  double as the detectors, CLKCB is an inverter of the delayed node, a 1.0 um latch tail and 0.6 um
+  release devices. The power bench reads 95.9 uW at tt; the fast-mode delay at ss_cold is 1.68 ns.
+
 ## Latch tail turned on too late
 - Failed: with two L = 1 um inverters (or one L = 2 um pull-up) delaying CLKCB, the comparator made no
   decision at ss_cold.
@@ -108,9 +119,7 @@ from schematic simulations named in each entry.
   rising clock edge, whatever the integration method or tolerances.
 - Cause: with .tran 20p the time steps accumulate rounding error, so the simulator arrived
   4e-21 s short of the breakpoint and tried to close the gap with a step far below its minimum.
-- Fix: a maximum step that does not divide the clock period. The whole-macro benches use tclk/20
-  only as the print step of a run whose steps are set by edges, and ran clean; decks written since
-  use a step like 19.3 ps.
+- Fix: a step that does not divide the clock period. The whole-macro benches now use tclk/19.3.
 
 ## Calibration ran past its window at ss_cold
 - Failed: in the offset bench at ss_cold (fast mode, sample 1), READY rose at 3.15 us, after the
