@@ -172,23 +172,28 @@ FIGURES = {
 }
 
 
+def report(label, compute, folder=None):
+    """Print the figures of one run folder; 1 when they cannot be had."""
+    try:
+        folder = folder if folder is not None else os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        values = compute(folder, vdd)
+    except KeyError as error:
+        print(f"{label}: {error} is not set", file=sys.stderr)
+        return 1
+    except (MeasurementError, rawfile.RawFileError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
         print(f"usage: python -m measure.bench {{{','.join(FIGURES)}}} [FOLDER]", file=sys.stderr)
         return 2
-    try:
-        folder = argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = FIGURES[argv[1]](folder, vdd)
-    except KeyError as error:
-        print(f"measure.bench {argv[1]}: {error} is not set", file=sys.stderr)
-        return 1
-    except (MeasurementError, rawfile.RawFileError) as error:
-        print(f"measure.bench {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return report(f"measure.bench {argv[1]}", FIGURES[argv[1]], argv[2] if len(argv) == 3 else None)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import rawfile
-from .bench import sweep_trips
+from .bench import report, sweep_trips
 from .decisions import Decisions
 from .waveform import MeasurementError, crossings, sample
 
@@ -76,19 +76,7 @@ def main(argv):
     if len(argv) > 2:
         print("usage: python -m measure.rateshift [FOLDER]", file=sys.stderr)
         return 2
-    try:
-        folder = argv[1] if len(argv) == 2 else os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        values = figures(folder, vdd)
-    except KeyError as error:
-        print(f"measure.rateshift: {error} is not set", file=sys.stderr)
-        return 1
-    except (MeasurementError, rawfile.RawFileError) as error:
-        print(f"measure.rateshift: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return report("measure.rateshift", figures, argv[1] if len(argv) == 2 else None)
 
 
 if __name__ == "__main__":
