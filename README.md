@@ -61,7 +61,7 @@ pass. Rows not met stand in `signoff/pending` with their figures.
 |---|---|---|---|---|
 | Residual offset after trim, fast, 6 samples a corner | 1.5 mV | tt 1.48, ff_hot 0.58, ss_cold up to 5.8 mV and beyond the search for two samples | sign-off run | open |
 | Residual offset after trim, low-noise | 1.5 mV | tt 1.48, ss_cold up to 4.8 mV; four calibrations not finished in the window | sign-off run | open |
-| Trim range, +-30 mV added | 1.5 mV | -30 mV: 0.88 ss_cold fast, 1.02 tt fast, 1.38 tt low-noise, 1.18 ff_hot low-noise; the +30 mV runs had not finished | sign-off run | met where measured |
+| Trim range, +-30 mV added | 1.5 mV | -30 mV: 0.88 ss_cold fast, 1.02 tt fast, 1.38 tt low-noise, 1.18 ff_hot low-noise; two -30 mV runs stopped at the p-well diode; the +30 mV runs had not finished | sign-off run | open |
 | Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.68 ns at ss_cold | delay bench at ss_cold | met |
 | Low-noise noise (estimate) | 0.4 mV rms | 0.26 tt, 0.24 ss_cold, 0.32 ff_hot | noise bench | met |
 | Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.64 tt, 0.47 ss_cold, 0.86 ff_hot | noise bench | met |
@@ -107,7 +107,7 @@ benches marked "alone" carry the time of a single run made while designing, at t
 |---|---|---|
 | offset, fast | 18 | 10 to 13 (eight at once) |
 | offset, low-noise | 18 | 8 to 12 (eight at once) |
-| trim | 12 | 20 or more (eight at once) |
+| trim | 12 | about 20 at -30 mV, over 35 at +30 mV, where the time steps shrink for a reason not yet found (eight at once, with other runs beside) |
 | macro | 6 | 5.5 fast and 3.6 low-noise (alone, reltol 1e-3) |
 | modeswitch | 1 | about 17 (alone, reltol 1e-3) |
 | power | 1 | 4.3 (alone, reltol 1e-3) |
@@ -115,7 +115,7 @@ benches marked "alone" carry the time of a single run made while designing, at t
 | delay, noise, valid, dac, settle, switch_res | 3 each | under 1 (alone) |
 
 The 36 offset runs took about 50 minutes of the wall clock, so the whole run is expected near 110
-minutes against CI's 120; cutting it is open work. The tighter tolerance costs about 1.6 times the
+minutes against CI's 120, and the slow +30 mV trim runs may push it further; cutting it is open work. The tighter tolerance costs about 1.6 times the
 default one.
 
 ## Repository

@@ -155,3 +155,9 @@ from schematic simulations named in each entry.
   0 mV in both directions at tt and ss_cold; at 3e-4 they do too at ss_cold, and at tt one or two
   decisions within 0.2 mV of the trip still flip. 1e-4 made the whole sign-off run about 1.7 times
   longer, past what CI allows, so 3e-4 was taken and the 0.2 mV is part of each offset figure.
+
+## Time step collapsed at the p-well diode
+- Failed: two trim runs at -30 mV (ff_hot fast, ss_cold low-noise) stopped at 1.6 us with "timestep
+  too small", naming the p-well diode (diode_pw2nd_05v5) of the trimmed body.
+- Cause: not found yet. The same diode model holds a history-dependent current in the settling bench.
+- Fix: open.
