@@ -73,6 +73,13 @@ def split_where(where):
     return corner, {key: float(value) for key, value in params.items()}, sample
 
 
+def save(fig, axes, path):
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
 def plot_residual(figures, path):
     fig, axes = plt.subplots(figsize=(5.5, 3.2))
     for mode, marker in ((0.0, "o"), (1.0, "s")):
@@ -87,10 +94,7 @@ def plot_residual(figures, path):
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("residual offset (mV)")
     axes.set_title("Residual offset after trim, mismatch samples (schematic)")
-    axes.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
+    save(fig, axes, path)
 
 
 def plot_pretrim(figures, path):
@@ -102,10 +106,7 @@ def plot_pretrim(figures, path):
     axes.set_xlabel("offset before trim (mV)")
     axes.set_ylabel("samples")
     axes.set_title("Input offset before trim, tt (schematic)")
-    axes.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
+    save(fig, axes, path)
 
 
 def table(figures, bench, names):

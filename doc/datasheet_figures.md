@@ -10,11 +10,17 @@ The run had not finished, so signoff had not written its row table; the figures 
 
 | Run | fast_ns | trip_mv |
 |---|---|---|
+| ff_hot | 0.7015 | -0.05 |
+| ss_cold | 1.682 | 0.05 |
+| tt | 0.8931 | -0.05 |
 
 ## Noise (estimate from .noise)
 
 | Run | lownoise_mv | fast_mv |
 |---|---|---|
+| ff_hot | 0.3159 | 0.8622 |
+| ss_cold | 0.2437 | 0.4812 |
+| tt | 0.2635 | 0.6559 |
 
 ## Power
 
@@ -30,8 +36,10 @@ The run had not finished, so signoff had not written its row table; the figures 
 
 | Run | residual_mv | up_trip_mv | down_trip_mv | trim_code |
 |---|---|---|---|---|
+| ff_hot_lownoise_1_vos_-0.03 | 1.18 | 1.18 | -0.5801 | 50 |
 | ss_cold_lownoise_0_vos_-0.03 | 0.8805 | 0.8805 | 0.7195 | 47 |
 | tt_lownoise_0_vos_-0.03 | 1.02 | -1.02 | -0.7805 | 50 |
+| tt_lownoise_1_vos_-0.03 | 1.38 | 0.3801 | -1.38 | 50 |
 
 ## Residual offset
 
@@ -69,6 +77,12 @@ The run had not finished, so signoff had not written its row table; the figures 
 
 | Bench | Runs | CPU total (min) | Longest run (min) |
 |---|---|---|---|
+| delay | 3 | 3.5 | 1.3 |
+| macro | 5 | 0.3 | 0.1 |
+| modeswitch | 1 | 0.0 | 0.0 |
+| noise | 3 | 0.7 | 0.2 |
 | offset | 36 | 338.6 | 29.9 |
-| trim | 12 | 27.2 | 11.0 |
-| all | 48 | 365.8 | |
+| power | 1 | 0.0 | 0.0 |
+| pretrim | 40 | 37.3 | 1.4 |
+| trim | 12 | 63.5 | 23.1 |
+| all | 101 | 444.0 | |
