@@ -7,12 +7,23 @@
 .option klu
 
 * CLOCK AND TIMING
-* tcal holds a noiseless calibration (7 steps of L votes, 16 cycles a vote, 2.35 us fast and 9.9 us
+* tcal bounds a calibration (7 steps of L votes, 16 cycles a vote, 2.35 us fast and 9.9 us
 * low-noise at tt) with room for repeated votes: near the trip point a fast-mode decision at ss_cold
 * can outlast the 2.5 ns clock phase, and its vote is then taken again
 .param tclk={lownoise > 0.5 ? 40n : 5n}
-.param tcal={lownoise > 0.5 ? 11.6u : 4u}
-.param tops={floor(tcal/tclk + 0.5)*tclk}
+.param tcal={lownoise > 0.5 ? 18u : 6u}
+.param cycle_us={tclk/1u}
+
+* In fast mode the steps between edges may grow to a fifth of a period; a maximum step that
+* divides the period exactly collapses the time step at an edge.
+.param step_max={lownoise > 0.5 ? tclk/19.3 : tclk/4.83}
+
+* TIME SINCE READY
+* counts 1 V a microsecond while READY is high; operating stimuli and the end of a run follow it,
+* so a run lasts as long as its calibration does. The operating window opens once READY is fully up.
+bsince 0 since i = v(ready) > {vdd/2} ? 1 : 0
+csince since 0 1u
+bmark mark 0 v = v(ready) > {0.9*vdd} ? 1 : 0
 
 * SUPPLIES
 * the output loads belong to the next stage and have their own supply

@@ -5,15 +5,17 @@
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 vmode mode 0 {lownoise*vdd}
 
-* operation starts
-vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
+* +-2 mV alternating from the start; inputs move while CLK is low
+vdiff vdiff 0 pulse(-2m 2m {0.7*tclk} 100p 100p {tclk-100p} {2*tclk})
 
-* +2 mV at the first edge of operation, then alternating; inputs move while CLK is low
-vdiff vdiff 0 pulse(-2m 2m {tops-0.3*tclk} 100p 100p {tclk-100p} {2*tclk})
+* END OF RUN
+* control lines take no parameters, so the run ends where this node turns positive
+bleft left 0 v = v(since) - {101.5*cycle_us}
 
-.tran {tclk/19.3} {tops+100*tclk}
+.tran {tclk/19.3} {tcal+102*tclk} 0 {step_max}
 .control
 set filetype=binary
+stop when v(left) > 0
 run
 write bench.raw v(clk) v(outp) v(outn) v(valid) v(ready) v(vdiff) v(mark) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit

@@ -3,11 +3,11 @@
 .include $ROOT/benches/harness.spice
 
 * TIMING
-* the harness's tops is the fast one here; the low-noise window follows the slow clock
+* MODE rises in a low phase 30 cycles after the longest fast calibration at tt
 .param tfast=5n tslow=40n
-.param tmode={tops+30*tfast}
+.param tmode={4u+30.7*tfast}
 .param tswitch={tmode+1u}
-.param tops2={tswitch+290*tslow}
+.param tcal_slow=18u
 
 * CLOCK
 * 200 MHz until tswitch, then 25 MHz
@@ -18,18 +18,23 @@ vclk_slow clk_slow 0 pulse(0 {vdd} {tswitch} 50p 50p {tslow/2-50p} {tslow})
 vmode mode 0 pwl(0 0 {tmode} 0 {tmode+50p} {vdd})
 
 * INPUTS
-* alternating +-2 mV in both windows
+* alternating +-2 mV at each rate, moving while CLK is low
 vdiff_base vdiff vdiff_fast -2m
-vdiff_fast vdiff_fast vdiff_slow pulse(0 4m {tops-0.3*tfast} 100p 100p {tfast-100p} {2*tfast} 10)
-vdiff_slow vdiff_slow 0 pulse(0 4m {tops2-0.3*tslow} 100p 100p {tslow-100p} {2*tslow})
+vdiff_fast vdiff_fast vdiff_slow pulse(0 4m {0.7*tfast} 100p 100p {tfast-100p} {2*tfast}
++ {floor(tswitch/(2*tfast))-1})
+vdiff_slow vdiff_slow 0 pulse(0 4m {tswitch+0.7*tslow} 100p 100p {tslow-100p} {2*tslow})
 
-* OPERATING WINDOWS
-vmark mark 0 pwl(0 0 {tops-0.5*tfast} 0 {tops-0.5*tfast+1p} 1 {tops+20*tfast} 1 {tops+20*tfast+1p} 0
-+ {tops2-0.5*tslow} 0 {tops2-0.5*tslow+1p} 1)
+* LOW-NOISE OPERATION
+* counts like the harness's timer, but only while MODE is high, so the run ends 20 slow cycles
+* after the second READY
+blownoise_since 0 lownoise_since i = (v(ready) > {vdd/2}) * (v(mode) > {vdd/2})
+clownoise_since lownoise_since 0 1u
+bleft left 0 v = v(lownoise_since) - {20.5*tslow/1u}
 
-.tran {tfast/19.3} {tops2+20*tslow}
+.tran {tfast/19.3} {tswitch+tcal_slow+21*tslow} 0 {tfast/4.83}
 .control
 set filetype=binary
+stop when v(left) > 0
 run
 write bench.raw v(clk) v(outp) v(outn) v(valid) v(ready) v(vdiff) v(mark) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit

@@ -5,19 +5,22 @@
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 vmode mode 0 {lownoise*vdd}
 
-* operation starts
-vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
-
 * SEARCH RAMPS
-* coarse up and down over +-10 mV at 1 mV a cycle, then fine up and down over +-2 mV at 0.1 mV a cycle;
-* the ramps are slow enough that each decision sees one input, and running both ways shows any memory
-.param t0={tops-0.3*tclk}
-vdiff vdiff 0 pwl(0 -10m {t0} -10m {t0+20*tclk} 10m {t0+40*tclk} -10m {t0+41*tclk} -2m
-+ {t0+81*tclk} 2m {t0+121*tclk} -2m)
+* coarse up and down over +-10 mV at 1 mV a cycle, then fine up and down over +-2 mV at 0.1 mV a
+* cycle, in cycles after READY; the ramps are slow enough that each decision sees one input, and
+* running both ways shows any memory
+.param c={cycle_us}
+bdiff vdiff 0 v = pwl(v(since), -1, -10m, {0.5*c}, -10m, {20.5*c}, 10m, {40.5*c}, -10m,
++ {41.5*c}, -2m, {81.5*c}, 2m, {121.5*c}, -2m, 1000, -2m)
 
-.tran {tclk/19.3} {tops+122*tclk}
+* END OF RUN
+* control lines take no parameters, so the run ends where this node turns positive
+bleft left 0 v = v(since) - {122*c}
+
+.tran {tclk/19.3} {tcal+123*tclk} 0 {step_max}
 .control
 set filetype=binary
+stop when v(left) > 0
 run
 write bench.raw v(clk) v(outp) v(outn) v(valid) v(ready) v(vdiff) v(mark) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit

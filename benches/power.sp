@@ -4,14 +4,16 @@
 
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 vmode mode 0 {lownoise*vdd}
+vdiff vdiff 0 pulse(-2m 2m {0.7*tclk} 100p 100p {tclk-100p} {2*tclk})
 
-* operation starts
-vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
-vdiff vdiff 0 pulse(-2m 2m {tops-0.3*tclk} 100p 100p {tclk-100p} {2*tclk})
+* END OF RUN
+* control lines take no parameters, so the run ends where this node turns positive
+bleft left 0 v = v(since) - {50.5*cycle_us}
 
-.tran {tclk/19.3} {tops+50*tclk}
+.tran {tclk/19.3} {tcal+51*tclk} 0 {step_max}
 .control
 set filetype=binary
+stop when v(left) > 0
 run
 write bench.raw v(clk) v(outp) v(outn) v(valid) v(ready) v(vdiff) v(mark) i(vsupply)
 quit

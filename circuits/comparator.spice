@@ -9,8 +9,11 @@ XMN1 DIN GN TAIL BN sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.435 as=0.87 pd=3.
 XMN2 DIN GN TAIL BN sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ second finger, shared drain
 
 * ISOLATED WELLS
-XDWP BP VDD sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24 $ p-well of the GP side, 6 x 6 um
-XDWN BN VDD sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24 $ p-well of the GN side, 6 x 6 um
+* The kit's 1 nOhm series resistance of these diodes adds a node that ngspice cannot resolve
+* (time step too small at random points of long runs), so it is set to zero as the kit's own ESD
+* variant does.
+XDWP BP VDD sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24 rs_int=0 $ p-well of the GP side, 6 x 6 um
+XDWN BN VDD sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24 rs_int=0 $ p-well of the GN side, 6 x 6 um
 XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=64 $ one deep n-well under both wells
 
 * FIRST-STAGE TAIL

@@ -157,7 +157,23 @@ from schematic simulations named in each entry.
   longer, past what CI allows, so 3e-4 was taken and the 0.2 mV is part of each offset figure.
 
 ## Time step collapsed at the p-well diode
-- Failed: two trim runs at -30 mV (ff_hot fast, ss_cold low-noise) stopped at 1.6 us with "timestep
-  too small", naming the p-well diode (diode_pw2nd_05v5) of the trimmed body.
-- Cause: not found yet. The same diode model holds a history-dependent current in the settling bench.
-- Fix: open.
+- Failed: two trim runs at -30 mV (ff_hot fast, ss_cold low-noise) stopped with "timestep too
+  small", naming the p-well diode (diode_pw2nd_05v5) of the trimmed body. Rerun from the same decks
+  they finished, and a 1.2 us cut of a tt offset deck stopped the same way at 0.39 us, so the stop
+  comes at random points of long runs.
+- Cause: the kit gives the diode a series resistance of about 1 nOhm (rs_int), which ngspice turns
+  into an internal node tied by some 4e10 S to the p-well. The run then lives at the edge of
+  floating-point resolution on that node.
+- Fix: rs_int=0 on both p-well diodes, as the kit's own ESD variant of the diode does. The tt deck
+  that stopped at 0.39 us runs through, and so do the two -30 mV runs.
+
+## Sign-off run over CI's two hours
+- Failed: the whole sign-off run did not finish within CI's 120 minutes on eight cores (about
+  800 CPU-minutes of ngspice). Fast-mode runs cost most: every 5 ns cycle takes about 60 to 75 time
+  points, 20 at each clock edge in the clock inverters of the load flip-flops and the kit clock gate,
+  and one each 0.26 ns in between.
+- Fix: the whole-macro benches follow READY. A timer node counts time from READY's rise, the input
+  search, the alternating inputs and the end of the run follow it, and a run stops once its window
+  is done, so a 2.4 us calibration no longer waits for a fixed 4 us window (the window bound is now
+  6 us fast and 18 us low-noise, so slow calibrations still give a figure). In fast mode the step
+  between edges may grow to about 1 ns.
