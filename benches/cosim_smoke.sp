@@ -11,10 +11,11 @@ vclk clk 0 pulse(0 {vdd} 2n 50p 50p {tclk/2-50p} {tclk})
 vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
 vcal cal 0 0
 vmode mode 0 0
+vslow slow 0 0
 
 * CONTROLLER AND ITS CLOCK GATE
 xgate clk clk_on 0 0 vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
-xcontrol vdd 0 gclk rst_n cal mode outp valid clk_on en short shortb lp
+xcontrol vdd 0 gclk rst_n cal mode outp valid slow clk_on en short shortb lp
 + code5 code4 code3 code2 code1 code0 half selp seln gndp gndn ready
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_ctrl_cosim
 

@@ -49,8 +49,8 @@ rinn inn_source inn 1k
 xinput vdd 0 inp inn vcm gp_gate gn short shortb input_short
 vadded gp gp_gate {vos}
 xslice vdd 0 gp gn clk en lp code5 code4 code3 code2 code1 code0 half
-+ selp seln gndp gndn clk_on gclk outp outn valid piatrim_slice
-xcontrol vdd 0 gclk rst_n cal mode outp valid clk_on en short shortb lp
++ selp seln gndp gndn clk_on gclk outp outn valid slow piatrim_slice
+xcontrol vdd 0 gclk rst_n cal mode outp valid slow clk_on en short shortb lp
 + code5 code4 code3 code2 code1 code0 half selp seln gndp gndn ready
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_ctrl_cosim
 

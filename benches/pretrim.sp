@@ -30,7 +30,7 @@ vmark mark 0 pwl(0 0 {tops-0.5*tclk} 0 {tops-0.5*tclk+1p} 1)
 
 xinput vdd 0 inp inn vcm gp gn 0 high input_short
 xslice vdd 0 gp gn clk high lp 0 0 0 0 0 0 0
-+ 0 0 high high 0 gclk outp outn valid piatrim_slice
++ 0 0 high high 0 gclk outp outn valid slow piatrim_slice
 
 xload_outp clk outp 0 0 vdd_load vdd_load load_outp sky130_fd_sc_hd__dfxtp_1
 xload_outn clk outn 0 0 vdd_load vdd_load load_outn sky130_fd_sc_hd__dfxtp_1

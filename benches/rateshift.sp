@@ -70,7 +70,7 @@ rinn cm_source inn 1k
 xinput vdd 0 inp inn vcm gp_gate gn short shortb input_short
 badded gp gp_gate V = v(test) * v(calibrate)
 xslice vdd 0 gp gn clk en lp code5 code4 code3 code2 code1 code0 half
-+ selp seln gndp gndn 0 gclk outp outn valid piatrim_slice
++ selp seln gndp gndn 0 gclk outp outn valid slow piatrim_slice
 
 * OUTPUT LOADS
 xload_outp clk outp 0 0 vdd_load vdd_load load_outp sky130_fd_sc_hd__dfxtp_1

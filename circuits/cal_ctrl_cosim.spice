@@ -1,4 +1,4 @@
-.subckt cal_ctrl_cosim VDD VSS GCLK RST_N CAL MODE OUTP VALID CLK_ON EN SHORT SHORTB LP
+.subckt cal_ctrl_cosim VDD VSS GCLK RST_N CAL MODE OUTP VALID SLOW CLK_ON EN SHORT SHORTB LP
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF SELP SELN GNDP GNDN READY
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
@@ -10,13 +10,15 @@ xin_cal CAL VSS VSS VDD VDD b_cal sky130_fd_sc_hd__buf_1 $ pin load only
 xin_mode MODE VSS VSS VDD VDD b_mode sky130_fd_sc_hd__buf_1 $ pin load only
 xin_outp OUTP VSS VSS VDD VDD b_outp sky130_fd_sc_hd__buf_1 $ light load on the SR latch
 xin_valid VALID VSS VSS VDD VDD b_valid sky130_fd_sc_hd__buf_1 $ light load on the SR latch
+xin_slow SLOW VSS VSS VDD VDD b_slow sky130_fd_sc_hd__buf_1 $ light load on the rate detector
 
-ain [b_gclk b_rst_n b_cal b_mode b_outp b_valid] [d_gclk d_rst_n d_cal d_mode d_outp d_valid] cal_ctrl_in
+ain [b_gclk b_rst_n b_cal b_mode b_outp b_valid b_slow] [d_gclk d_rst_n d_cal d_mode d_outp d_valid d_slow]
++ cal_ctrl_in
 .model cal_ctrl_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * CONTROLLER
 * Ports in the order of the module, vectors MSB first. The path is expanded and linked by signoff.
-arun [d_gclk d_rst_n d_cal d_mode d_outp d_valid]
+arun [d_gclk d_rst_n d_cal d_mode d_outp d_valid d_slow]
 + [d_clk_on d_en d_short d_lp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_half
 + d_selp d_seln d_gndp d_gndn d_ready d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] cal_ctrl_rtl
 .model cal_ctrl_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl.vvp"] delay=1p)

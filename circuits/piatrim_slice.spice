@@ -1,6 +1,6 @@
 * Everything behind the input gates: core, clock driver, trim DAC, output latch, controller clock gate
 .subckt piatrim_slice VDD VSS GP GN CLK EN LP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF
-+ SELP SELN GNDP GNDN CLK_ON GCLK OUTP OUTN VALID
++ SELP SELN GNDP GNDN CLK_ON GCLK OUTP OUTN VALID SLOW
 xclock VDD VSS CLK EN CLKC CLKCB clock_driver
 xcore VDD VSS GP GN CLKC CLKCB LP VTRIM SELP SELN GNDP GNDN OP ON piatrim_core
 xdac VDD VSS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VTRIM trim_dac
@@ -8,6 +8,9 @@ xlatch VDD VSS OP ON OUTP OUTN VALID sr_latch
 
 * controller clock, stopped by the controller after READY
 xgate CLK CLK_ON VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
+
+* clock rate seen by the controller, quiet once its clock stops
+xrate VDD VSS GCLK SLOW rate_detect
 
 * ESTIMATED WIRE LOADS
 * the clock driver abuts the comparator, about 25 um of metal 2 between them

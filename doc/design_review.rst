@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each row below is a fault they showed with a concrete case, the fix taken into the design, and the
-test or run that covers it now. A second review of the plan added cases S1 to S5. The state column
+test or run that covers it now. A second review of the plan added cases S1 to S5. R1 was found in
+the mode-change run, and its fix (the clock-rate detector) was reviewed by a reviewer who had only
+the requirements, the plan and the change, which added R2 and R3. The state column
 says what has been run; "open" rows stand in ``signoff/pending``.
 
 .. list-table::
@@ -72,8 +74,10 @@ says what has been run; "open" rows stand in ``signoff/pending``.
        voted.
      - medium
      - A vote whose VALID was not seen is repeated; the pin table requires the slow clock first.
+       At tt a low-noise decision does finish within the fast phase (case R1), so the repeat alone
+       is not enough.
      - ``function_typical`` (MODE rises 1 us before CLK slows); cocotb case.
-     - open
+     - see R1
    * - 10
      - .noise has no operating point in either clock phase.
      - medium
@@ -149,3 +153,29 @@ says what has been run; "open" rows stand in ``signoff/pending``.
      - The model bench loops over each corner's noise, step size and noiseless errors.
      - model bench (not built)
      - open
+   * - R1
+     - Found in the mode-change run at tt: low-noise decisions at 200 MHz take 1.8 to 2.6 ns, so
+       VALID rises inside the 2.5 ns phase, the votes count, and the recalibration ends on a wrong
+       code after 2.5 ns resets (7 of 40 decisions wrong).
+     - high
+     - A clock-rate detector (rate_detect, an RC ramp on the controller's gated clock) flags low
+       phases longer than about 7 ns, and in low-noise mode the controller takes no vote until it
+       does.
+     - ``function_typical``; ``rate_delay``, ``rate_hold`` and ``rate_fast_quiet`` at every corner;
+       RTL bench case with a low-noise comparator that decides at 200 MHz
+     - met at tt (0 errors in 383 decisions)
+   * - R2
+     - Review of the R1 change: the detector's delay spans 4.9 to 10.9 ns over 15 corners and
+       crossings, so a low-noise clock with a 10 ns low phase can stall a calibration at one
+       extreme, and a short high phase with a long low phase is not seen at all.
+     - low
+     - The pin table asks for 50 % duty and a low phase of at least 12 ns in low-noise mode.
+     - README pin table; ``rate_delay`` at the three corners
+     - fixed in the pin table
+   * - R3
+     - Review of the R1 change: holding the half-step window like a voting step could end it early
+       if CLK sped up inside it.
+     - low
+     - Only the polarity and search steps wait for the slow clock.
+     - RTL bench
+     - fixed

@@ -11,6 +11,7 @@ module cal_ctrl #(
     input  logic       mode,      // 1 selects low-noise
     input  logic       outp,
     input  logic       valid,
+    input  logic       slow_clock, // the last low phase of clk was long (rate detector)
     output logic       clk_on,    // GATE of the clock gate
     output logic       en,
     output logic       short_in,
@@ -131,6 +132,12 @@ module cal_ctrl #(
       gndn <= 1'b1;
       code <= 6'd0;
       half <= 1'b0;
+    end else if (lp && !slow_clock && (state == POLARITY || state == SEARCH)) begin
+      // A low-noise vote at the fast rate would count a short integration, so the step
+      // waits for the slow clock and then starts its settling window again.
+      count <= 4'd0;
+      en_request <= 1'b0;
+      vote_pending <= 1'b0;
     end else begin
       count <= count + 4'd1;
       en_request <= 1'b0;

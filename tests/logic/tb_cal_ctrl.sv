@@ -17,7 +17,7 @@ module tb_cal_ctrl;
   int drop_every = 0;  // no decision on every n-th enabled cycle
 
   logic clk_pin = 1'b0, rst_n = 1'b1, cal = 1'b0, mode = 1'b0;
-  logic outp = 1'b0, valid = 1'b0, gate_q = 1'b0;
+  logic outp = 1'b0, valid = 1'b0, gate_q = 1'b0, slow_clock = 1'b0;
   wire gclk, clkc;
   wire clk_on, en, short_in, lp, half, selp, seln, gndp, gndn, ready;
   wire [5:0] code;
@@ -30,6 +30,7 @@ module tb_cal_ctrl;
       .mode(mode),
       .outp(outp),
       .valid(valid),
+      .slow_clock(slow_clock),
       .clk_on(clk_on),
       .en(en),
       .short_in(short_in),
@@ -54,6 +55,19 @@ module tb_cal_ctrl;
   always @(clk_pin or clk_on) if (!clk_pin) gate_q <= clk_on === 1'b1;
   assign gclk = clk_pin && gate_q;
   assign clkc = clk_pin && en;
+
+  // Rate detector: SLOW rises 7 ns into a low phase of the gated clock and falls 0.6 ns after
+  // the next rising edge
+  int gclk_falls = 0, ramp_done = 0;
+
+  always @(posedge gclk) slow_clock <= #0.6 1'b0;
+
+  always @(negedge gclk) begin
+    gclk_falls++;
+    ramp_done <= #7.0 gclk_falls;
+  end
+
+  always @(ramp_done) if (ramp_done == gclk_falls && !gclk) slow_clock = 1'b1;
 
   int enabled_cycles = 0, decisions = 0, dropped = 0;
 
@@ -295,7 +309,7 @@ module tb_cal_ctrl;
     check_restarted();
     finish_case("mode_to_fast", start_cycle, start_votes, 28);
 
-    // MODE raised while CLK still runs at 200 MHz: votes repeat until CLK slows
+    // MODE raised while CLK still runs at 200 MHz: the calibration waits until CLK slows
     offset_mv = 10.6;
     mode = 1'b1;
     wait_cycles(8);
@@ -305,6 +319,23 @@ module tb_cal_ctrl;
       fail("calibration moved on without decisions");
     #(FAST_PERIOD / 4.0) period = LOWNOISE_PERIOD;
     finish_case("mode_before_clock_slows", cycle, votes_taken, -1, 1'b0);
+
+    // The same with a low-noise comparator fast enough to decide at 200 MHz: no vote may be
+    // taken before CLK slows
+    period = FAST_PERIOD;
+    wait_cycles(4);
+    mode = 1'b0;
+    finish_case("back_to_fast", cycle, votes_taken, -1, 1'b0);
+    delay_lownoise = 1.8;
+    offset_mv = -8.15;
+    mode = 1'b1;
+    wait_cycles(8);
+    start_votes = votes_taken;
+    wait_cycles(400);
+    if (ready || votes_taken != start_votes) fail("low-noise votes taken at 200 MHz");
+    #(FAST_PERIOD / 4.0) period = LOWNOISE_PERIOD;
+    finish_case("mode_before_clock_slows_quick_decisions", cycle, votes_taken, 14, 1'b0);
+    delay_lownoise = 6.0;
 
     // Reset during a calibration
     period = LOWNOISE_PERIOD;

@@ -7,6 +7,7 @@ module tb_cal_ctrl_reset;
 
   // RST_N starts low with no edge, as d_cosim presents it
   logic clk_pin = 1'b0, rst_n = 1'b0, cal = 1'b0, mode = 1'b0, outp = 1'b0, valid = 1'b0;
+  logic slow_clock = 1'b0;
   logic gate_q = 1'b0;
   wire gclk;
   wire clk_on, en, short_in, lp, half, selp, seln, gndp, gndn, ready;
@@ -20,6 +21,7 @@ module tb_cal_ctrl_reset;
       .mode(mode),
       .outp(outp),
       .valid(valid),
+      .slow_clock(slow_clock),
       .clk_on(clk_on),
       .en(en),
       .short_in(short_in),

@@ -33,6 +33,12 @@ is about half a step either way, and READY rises after one more settling window.
 on the DAC, and the other body on VSS, until the next calibration. No flip-flop of the controller is
 clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronously.
 
+A small clock-rate detector (rate_detect) on the controller's gated clock tells the controller whether
+the last low phase was longer than 4.9 to 10.9 ns (over the corners and crossings). In low-noise mode no
+vote is taken while it was not, so a MODE raised before CLK slows only delays the calibration. The
+detector reads the low phase only, so the 50 % duty of the pin table is what keeps the high phase long
+too. With the controller's clock stopped only leakage flows in it.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -41,7 +47,7 @@ clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronousl
 | INP, INN | analog in | comparator inputs, common mode at VCM |
 | VCM | analog in | common-mode level used during calibration, nominally VDD/2 |
 | CLK | in | 200 MHz (fast) or 25 MHz (low-noise), 50 % duty; the comparator evaluates while CLK is high |
-| MODE | in | 0 fast, 1 low-noise, asynchronous; CLK must run at the low-noise rate before MODE rises, and votes without a decision are repeated until it does |
+| MODE | in | 0 fast, 1 low-noise, asynchronous; CLK must run at the low-noise rate (50 % duty, low phase at least 12 ns) before MODE rises, and a low-noise calibration waits until the controller's clock shows long low phases |
 | RST_N | in | asynchronous reset, held low for at least three CLK periods; calibration starts when it is released |
 | CAL | in | a rising edge restarts calibration, also after READY |
 | OUTP, OUTN | out | latched decision, held until the next decision |
@@ -122,7 +128,7 @@ default one.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE: comparator, clock_driver, sr_latch, trim_dac, side_select, input_short, the levels piatrim_core, piatrim_slice and piatrim, and the controller's co-simulation wrapper |
+| circuits/ | one block a file, hand-written SPICE: comparator, clock_driver, sr_latch, trim_dac, side_select, input_short, rate_detect, the levels piatrim_core, piatrim_slice and piatrim, and the controller's co-simulation wrapper |
 | rtl/ | cal_ctrl.sv, the calibration controller |
 | benches/ | ngspice decks, one a bench, and the harness shared by the whole-macro benches |
 | measure/ | Python measurements: raw files, decisions, delay, offset by input search, energy, noise |

@@ -111,8 +111,13 @@ from schematic simulations named in each entry.
   ss_cold at 25 MHz, and no VALID rose in low-noise mode at 200 MHz at any corner, but slow ramps in
   low-noise mode at 25 MHz then gave decisions that did not follow the input over the whole +-6 mV
   (tt, reltol 3e-4 and 1e-4), where the smaller capacitors give a clean trip.
-- State: reverted to the 2/2 um capacitors; the mode-change case stays open. The larger
-  capacitors need the second stage's timing reworked for the longer integration.
+- State: reverted to the 2/2 um capacitors. The larger capacitors need the second stage's timing
+  reworked for the longer integration.
+- Fix: the controller no longer relies on the comparator failing at the fast rate. A clock-rate
+  detector on its gated clock (an RC ramp of about 42 kOhm and 0.2 pF, read through an inverter)
+  reports whether the last low phase lasted longer than 4.9 to 10.9 ns over the corners and
+  crossings, and in low-noise mode no vote is taken until it does. The low-noise clock must
+  therefore keep its low phase above 12 ns.
 
 ## Time step collapsed at a clock edge
 - Failed: a scratch deck with a 40 ns clock stopped with "timestep too small" exactly at the third
