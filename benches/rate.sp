@@ -11,8 +11,9 @@ VFAST CLK CLKS pulse(0 {vdd} 0 50p 50p 2.45n 5n 40)
 VSLOW CLKS 0 pulse(0 {vdd} 200n 50p 50p 19.95n 40n)
 
 * DETECTOR
+* EN held high, as after READY or in every cycle of a vote
 XGATE CLK HIGH VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
-XRATE VDD VSS GCLK SLOW rate_detect
+XRATE VDD VSS GCLK HIGH SLOW rate_detect
 XLOAD SLOW VSS VSS VDD VDD SLOWBUF sky130_fd_sc_hd__buf_1
 
 .tran 0.1n 400n

@@ -9,8 +9,8 @@ xlatch VDD VSS OP ON OUTP OUTN VALID sr_latch
 * controller clock, stopped by the controller after READY
 xgate CLK CLK_ON VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
 
-* clock rate seen by the controller, quiet once its clock stops
-xrate VDD VSS GCLK SLOW rate_detect
+* clock rate before each enabled edge of the calibration, quiet between votes and after READY
+xrate VDD VSS GCLK EN SLOW rate_detect
 
 * ESTIMATED WIRE LOADS
 * the clock driver abuts the comparator, about 25 um of metal 2 between them

@@ -11,7 +11,7 @@ module cal_ctrl #(
     input  logic       mode,      // 1 selects low-noise
     input  logic       outp,
     input  logic       valid,
-    input  logic       slow_clock, // the last low phase of clk was long (rate detector)
+    input  logic       slow_clock, // the low phase before the enabled edge was long (rate detector)
     output logic       clk_on,    // GATE of the clock gate
     output logic       en,
     output logic       short_in,
@@ -41,7 +41,7 @@ module cal_ctrl #(
   logic [1:0] request_sync;
   logic request, request_ack, request_clear;
   logic valid_clock, valid_flag, flag_copy;
-  logic done, en_request, vote_pending, side;
+  logic done, en_request, vote_pending, side, vote_slow;
   logic [3:0] count;
   logic [2:0] bit_index;
   logic signed [3:0] lead, lead_next, lead_limit;
@@ -106,6 +106,7 @@ module cal_ctrl #(
       count <= 4'd0;
       en_request <= 1'b0;
       vote_pending <= 1'b0;
+      vote_slow <= 1'b0;
       lead <= 4'sd0;
       bit_index <= 3'd5;
       side <= 1'b0;
@@ -124,6 +125,7 @@ module cal_ctrl #(
       count <= 4'd0;
       en_request <= 1'b0;
       vote_pending <= 1'b0;
+      vote_slow <= 1'b0;
       lead <= 4'sd0;
       short_in <= 1'b1;
       selp <= 1'b0;
@@ -132,12 +134,6 @@ module cal_ctrl #(
       gndn <= 1'b1;
       code <= 6'd0;
       half <= 1'b0;
-    end else if (lp && !slow_clock && (state == POLARITY || state == SEARCH)) begin
-      // A low-noise vote at the fast rate would count a short integration, so the step
-      // waits for the slow clock and then starts its settling window again.
-      count <= 4'd0;
-      en_request <= 1'b0;
-      vote_pending <= 1'b0;
     end else begin
       count <= count + 4'd1;
       en_request <= 1'b0;
@@ -155,9 +151,13 @@ module cal_ctrl #(
             vote_pending <= 1'b1;
           end
 
+          // The enabled edge. A low-noise decision after a short low phase was made at the
+          // fast rate, on a short reset and integration, so it is taken again like a missed VALID.
+          if (count == 4'd15) vote_slow <= slow_clock;
+
           if (count == 4'd0 && vote_pending) begin
             vote_pending <= 1'b0;
-            if (vote_seen) begin
+            if (vote_seen && (vote_slow || !lp)) begin
               lead <= step_end ? 4'sd0 : lead_next;
 
               if (step_end && state == POLARITY) begin

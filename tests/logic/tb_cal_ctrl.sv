@@ -56,18 +56,24 @@ module tb_cal_ctrl;
   assign gclk = clk_pin && gate_q;
   assign clkc = clk_pin && en;
 
-  // Rate detector: SLOW rises 7 ns into a low phase of the gated clock and falls 0.6 ns after
-  // the next rising edge
-  int gclk_falls = 0, ramp_done = 0;
+  // Rate detector: while EN is high, SLOW rises 7 ns into a low phase of the gated clock and
+  // falls 0.6 ns after the next rising edge; with EN low it stays low
+  int ramp_starts = 0, ramp_done = 0;
 
-  always @(posedge gclk) slow_clock <= #0.6 1'b0;
-
-  always @(negedge gclk) begin
-    gclk_falls++;
-    ramp_done <= #7.0 gclk_falls;
+  always @(posedge gclk) begin
+    ramp_starts++;
+    slow_clock <= #0.6 1'b0;
   end
 
-  always @(ramp_done) if (ramp_done == gclk_falls && !gclk) slow_clock = 1'b1;
+  always @(negedge gclk or posedge en)
+    if (!gclk && en) begin
+      ramp_starts++;
+      ramp_done <= #7.0 ramp_starts;
+    end
+
+  always @(negedge en) slow_clock = 1'b0;
+
+  always @(ramp_done) if (ramp_done == ramp_starts && !gclk && en) slow_clock = 1'b1;
 
   int enabled_cycles = 0, decisions = 0, dropped = 0;
 
@@ -320,8 +326,8 @@ module tb_cal_ctrl;
     #(FAST_PERIOD / 4.0) period = LOWNOISE_PERIOD;
     finish_case("mode_before_clock_slows", cycle, votes_taken, -1, 1'b0);
 
-    // The same with a low-noise comparator fast enough to decide at 200 MHz: no vote may be
-    // taken before CLK slows
+    // The same with a low-noise comparator fast enough to decide at 200 MHz: its decisions
+    // there must not count
     period = FAST_PERIOD;
     wait_cycles(4);
     mode = 1'b0;
@@ -330,11 +336,13 @@ module tb_cal_ctrl;
     offset_mv = -8.15;
     mode = 1'b1;
     wait_cycles(8);
-    start_votes = votes_taken;
+    start_decisions = decisions;
     wait_cycles(400);
-    if (ready || votes_taken != start_votes) fail("low-noise votes taken at 200 MHz");
+    if (decisions == start_decisions) fail("the comparator made no decision at 200 MHz");
+    if (ready || dut.lead != 0 || code != 6'd0 || !gndp || !gndn)
+      fail("low-noise votes counted at 200 MHz");
     #(FAST_PERIOD / 4.0) period = LOWNOISE_PERIOD;
-    finish_case("mode_before_clock_slows_quick_decisions", cycle, votes_taken, 14, 1'b0);
+    finish_case("mode_before_clock_slows_quick_decisions", cycle, votes_taken, -1, 1'b0);
     delay_lownoise = 6.0;
 
     // Reset during a calibration
