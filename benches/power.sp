@@ -1,5 +1,8 @@
 * Supply power in operation after calibration, alternating +-2 mV inputs
-.param vdd=1.8 lownoise=0 vos=0
+.param vdd=1.8 lownoise=0 vos=5m
+
+* Without mismatch and added offset the comparator sits exactly on its trip, where a noiseless
+* calibration can vote for ever, so a small offset is added.
 .include $ROOT/benches/harness.spice
 
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})

@@ -158,24 +158,24 @@ says what has been run; "open" rows stand in ``signoff/pending``.
        VALID rises inside the 2.5 ns phase, the votes count, and the recalibration ends on a wrong
        code after 2.5 ns resets (7 of 40 decisions wrong).
      - high
-     - A clock-rate detector (rate_detect, an RC ramp on the controller's gated clock) flags low
-       phases longer than about 7 ns, and in low-noise mode the controller takes no vote until it
-       does.
+     - A clock-rate detector (rate_detect, an RC ramp on the controller's gated clock, enabled by
+       EN) times the low phase before each enabled edge, and in low-noise mode a decision after a
+       short one is taken again, as one without VALID is.
      - ``function_typical``; ``rate_delay``, ``rate_hold`` and ``rate_fast_quiet`` at every corner;
        RTL bench case with a low-noise comparator that decides at 200 MHz
-     - met at tt (0 errors in 383 decisions)
+     - met at tt with the first version (0 errors in 383 decisions); sign-off run
    * - R2
-     - Review of the R1 change: the detector's delay spans 4.9 to 10.9 ns over 15 corners and
-       crossings, so a low-noise clock with a 10 ns low phase can stall a calibration at one
+     - Review of the first R1 change: the detector's delay spans 4.9 to 10.9 ns over 15 corners
+       and crossings, so a low-noise clock with a 10 ns low phase can stall a calibration at one
        extreme, and a short high phase with a long low phase is not seen at all.
      - low
      - The pin table asks for 50 % duty and a low phase of at least 12 ns in low-noise mode.
      - README pin table; ``rate_delay`` at the three corners
      - fixed in the pin table
    * - R3
-     - Review of the R1 change: holding the half-step window like a voting step could end it early
-       if CLK sped up inside it.
+     - Review of the first R1 change: holding the half-step window like a voting step could end it
+       early if CLK sped up inside it.
      - low
-     - Only the polarity and search steps wait for the slow clock.
+     - No step is held any more. A short low phase voids only the vote that followed it.
      - RTL bench
      - fixed

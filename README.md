@@ -33,11 +33,12 @@ is about half a step either way, and READY rises after one more settling window.
 on the DAC, and the other body on VSS, until the next calibration. No flip-flop of the controller is
 clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronously.
 
-A small clock-rate detector (rate_detect) on the controller's gated clock tells the controller whether
-the last low phase was longer than 4.9 to 10.9 ns (over the corners and crossings). In low-noise mode no
-vote is taken while it was not, so a MODE raised before CLK slows only delays the calibration. The
-detector reads the low phase only, so the 50 % duty of the pin table is what keeps the high phase long
-too. With the controller's clock stopped only leakage flows in it.
+A small clock-rate detector (rate_detect) on the controller's gated clock times the low phase before
+each enabled edge of a calibration, and flags it when it lasts longer than 5.7 to 10.2 ns (tt, ss_cold,
+ff_hot and the two crossings). In low-noise mode a decision after a shorter low phase is taken again,
+as one without VALID is, so a MODE raised before CLK slows only delays the calibration. The detector
+reads the low phase only, so the 50 % duty of the pin table is what keeps the high phase long too.
+Between votes and after READY it does not switch.
 
 ## Pins
 
@@ -58,25 +59,27 @@ too. With the controller's clock stopped only leakage flows in it.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) with junction areas and
-estimated wire loads, and noise figures are estimates from .noise. The source column names the run.
-"Sign-off run" is the whole `signoff run signoff/piatrim.toml` of commit 9122d2c in a clean clone
-(reltol 3e-4); the block benches were run with `signoff sim` on the circuits of the second power
-pass. Rows not met stand in `signoff/pending` with their figures.
+estimated wire loads, and noise figures are estimates from .noise. "Sign-off run" is the whole
+`signoff run signoff/piatrim.toml` of commit 9cc3ecf (reltol 3e-4, 58 minutes on this 8-thread
+machine). Its power run gave no figure, because a nominal comparator with no added offset never
+ended its noiseless calibration, so the power bench now adds 5 mV and was run alone at tt. Rows not
+met stand in `signoff/pending` with their figures.
 
 | Row | Limit | Figure | Source run | State |
 |---|---|---|---|---|
-| Residual offset after trim, fast, 6 samples a corner | 1.5 mV | tt 1.48, ff_hot 0.58, ss_cold up to 5.8 mV and beyond the search for two samples | sign-off run | open |
-| Residual offset after trim, low-noise | 1.5 mV | tt 1.48, ss_cold up to 4.8 mV; four calibrations not finished in the window | sign-off run | open |
-| Trim range, +-30 mV added | 1.5 mV | -30 mV: 0.88 ss_cold fast, 1.02 tt fast, 1.38 tt low-noise, 1.18 ff_hot low-noise; two -30 mV runs stopped at the p-well diode; the +30 mV runs had not finished | sign-off run | open |
-| Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.68 ns at ss_cold | delay bench at ss_cold | met |
-| Low-noise noise (estimate) | 0.4 mV rms | 0.26 tt, 0.24 ss_cold, 0.32 ff_hot | noise bench | met |
-| Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.64 tt, 0.47 ss_cold, 0.86 ff_hot | noise bench | met |
-| Power, fast, 200 MHz, tt | 100 uW | 95.7 uW | power bench at tt | met |
-| Whole macro, mode change at tt | 0 errors | 7 of 40 wrong | modeswitch bench at tt, reltol 1e-3, before the tolerance change | open |
-| Whole macro, 20 mV added | 0 errors | 0 at tt in both modes | macro bench at tt, reltol 1e-3 | met at tt |
+| Residual offset after trim, fast, 6 samples a corner | 1.5 mV | tt at most 1.46, ff_hot at most 0.55; ss_cold 1.44, 2.58, 6.28 and 6.42, and two samples beyond the +-10 mV search | sign-off run | open |
+| Residual offset after trim, low-noise | 1.5 mV | tt at most 0.95, ff_hot at most 1.05; ss_cold up to 6.03, four of six over | sign-off run | open |
+| Trim range, +-30 mV added | 1.5 mV | at most 1.25 (ss_cold, low-noise, -30 mV) over all 12 runs | sign-off run | met |
+| Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.68 ns at ss_cold | sign-off run | met |
+| Low-noise noise (estimate) | 0.4 mV rms | 0.26 tt, 0.24 ss_cold, 0.32 ff_hot | sign-off run | met |
+| Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.66 tt, 0.48 ss_cold, 0.86 ff_hot | sign-off run | met |
+| Power, fast, 200 MHz, tt | 100 uW | 95.6 uW | power bench at tt with 5 mV added (`signoff sim signoff/piatrim.toml power --corner tt`, run alone after the sign-off run) | met |
+| Whole macro, mode change at tt (MODE rises 1 us before CLK slows) | 0 errors | 0 of 383 | sign-off run | met |
+| Whole macro, 20 mV added, each mode | 0 errors | 0 at tt, ss_cold and ff_hot in both modes | sign-off run | met |
 | Trim gain at the binding crossings | | 0.157 (ff, 125 C, 1.62 V, low-noise), 0.162 (ss, -40 C, 1.98 V, fast) | trim_gain bench | recorded |
-| Input gate resistance at VCM, ss_cold | 3 kOhm | 2.82 kOhm | switch_res bench | met |
-| Trim node settling, worst vote | 0.25 LSB | 0.099 LSB at ss_cold | settle bench | met |
+| Input gate resistance at VCM, ss_cold | 3 kOhm | 2.82 kOhm | sign-off run | met |
+| Trim node settling, worst vote | 0.25 LSB | 0.10 LSB at ss_cold | sign-off run | met |
+| Clock-rate detector delay | 4 to 14 ns | 5.73 ff_hot to 10.23 ss_cold | sign-off run | met |
 
 `make datasheet` writes the per-run figures of a sign-off run, its row table and its plots into
 doc/datasheet_figures.md and doc/plots/. The datasheet (doc/datasheet.md) records the trim gain,
@@ -104,25 +107,23 @@ every part of the specification not built yet.
 
 ## CPU time
 
-One sign-off run holds about 160 ngspice runs. In the clean-clone run of commit 9122d2c on this
-8-thread machine, eight runs at a time and one thread a run, the times below were measured from
-each deck to its last output. That run had not finished when this table was written, so the
-benches marked "alone" carry the time of a single run made while designing, at the tolerance named.
+One sign-off run holds 117 ngspice runs. In the sign-off run of commit 9cc3ecf on this 8-thread
+machine, eight runs at a time and one thread a run, the times below were measured from each deck to
+its last output, so they include the slowdown of eight runs side by side. The whole run took 58
+minutes of the wall clock.
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| offset, fast | 18 | 10 to 13 (eight at once) |
-| offset, low-noise | 18 | 8 to 12 (eight at once) |
-| trim | 12 | about 20 at -30 mV, over 35 at +30 mV, where the time steps shrink for a reason not yet found (eight at once, with other runs beside) |
-| macro | 6 | 5.5 fast and 3.6 low-noise (alone, reltol 1e-3) |
-| modeswitch | 1 | about 17 (alone, reltol 1e-3) |
-| power | 1 | 4.3 (alone, reltol 1e-3) |
-| pretrim | 40 | under 2 (alone) |
-| delay, noise, valid, dac, settle, switch_res | 3 each | under 1 (alone) |
+| Bench | Runs | CPU total (min) | Longest run (min) |
+|---|---|---|---|
+| offset | 36 | 228 | 11.9 |
+| trim | 12 | 70 | 6.9 |
+| macro | 6 | 37 | 7.2 |
+| pretrim | 40 | 22 | 0.7 |
+| modeswitch | 1 | 17 | 17 |
+| power | 1 | 13 (no figure, see above) | 13 |
+| delay, noise, valid, dac, settle, switch_res, rate | 3 each | 6 together | under 1 |
 
-The 36 offset runs took about 50 minutes of the wall clock, so the whole run is expected near 110
-minutes against CI's 120, and the slow +30 mV trim runs may push it further; cutting it is open work. The tighter tolerance costs about 1.6 times the
-default one.
+Fast-mode runs cost most, about 80 time points a 5 ns cycle in calibration, so the whole-macro benches
+stop as soon as their window after READY is done.
 
 ## Repository
 

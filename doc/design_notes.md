@@ -114,10 +114,14 @@ from schematic simulations named in each entry.
 - State: reverted to the 2/2 um capacitors. The larger capacitors need the second stage's timing
   reworked for the longer integration.
 - Fix: the controller no longer relies on the comparator failing at the fast rate. A clock-rate
-  detector on its gated clock (an RC ramp of about 42 kOhm and 0.2 pF, read through an inverter)
-  reports whether the last low phase lasted longer than 4.9 to 10.9 ns over the corners and
-  crossings, and in low-noise mode no vote is taken until it does. The low-noise clock must
-  therefore keep its low phase above 12 ns.
+  detector on its gated clock (an RC ramp of about 37 kOhm and 0.2 pF, read through an inverter)
+  times the low phase before each enabled edge, and in low-noise mode a decision after a low phase
+  shorter than 5.7 to 10.2 ns (corners and crossings) is taken again like one without VALID. The
+  low-noise clock must therefore keep its low phase above 12 ns.
+- A first version ran the ramp in every cycle of a calibration and held the search while the flag
+  was low. It worked (mode-change run at tt, 0 errors in 383 decisions), but the ramp and the
+  flag's two edges a cycle added 45 % to the time points of a fast calibration and 65 % to a
+  low-noise one. Gating the ramp with EN leaves one ramp a vote.
 
 ## Time step collapsed at a clock edge
 - Failed: a scratch deck with a 40 ns clock stopped with "timestep too small" exactly at the third
@@ -182,3 +186,27 @@ from schematic simulations named in each entry.
   is done, so a 2.4 us calibration no longer waits for a fixed 4 us window (the window bound is now
   6 us fast and 18 us low-noise, so slow calibrations still give a figure). In fast mode the step
   between edges may grow to about 1 ns.
+
+## Low-noise decisions wander near the trip
+- Failed: in the offset bench at tt, low-noise mode (sample 1), the fine sweep up gave 1111000001011111
+  between -0.1 and +1.1 mV before settling, and the sweep down changed over the same band, so the
+  residual figure takes the far edge of a band about 1.2 mV wide. Fast-mode sweeps at tt change
+  within 0.1 mV.
+- Cause: not found. The band is wider than the tolerance error seen in fast mode, so a memory in
+  the low-noise path (its capacitors and their switches) is the suspect.
+- Fix: open. It inflates every low-noise residual figure by up to half the band.
+
+## Fast-mode offset at ss_cold does not follow the calibration
+- Failed: at ss_cold in fast mode some samples decide 1 over the whole +-10 mV search right after a
+  calibration that ended on a mid-scale code (sample 1, code 41 on BN), and others land 4.8 to 5.8 mV
+  off (earlier circuits). At tt the same bench lands within 1.5 mV.
+- Cause: not found. The calibration decides at one edge in 16 with the inputs shorted, the search at
+  every edge through the series gates, and the body kick of the earlier note explains under 1 mV.
+- Fix: open.
+
+## Power bench without a window
+- Failed: in the sign-off run of commit 9cc3ecf the power bench gave no figure. With nominal devices
+  and no added offset the comparator sits exactly on its trip, the noiseless votes never build a
+  lead, and READY had not risen after 6 us.
+- Cause: the bench, not the macro. Real noise breaks such a tie within a few votes.
+- Fix: the power bench adds 5 mV at the input pair, as the macro bench adds 20 mV.
