@@ -20,6 +20,7 @@ first-stage tail and extra integration capacitance).
                 |                   |              ^ SELP SELN GNDP GNDN             ^ CODE[5:0] HALF
                 +-------------------+----------[cal_ctrl]---------------------------+
                           ^ CLK RST_N CAL MODE, OUTP VALID      v READY, TRIM[6:0]
+                          ^ SLOW from [rate_detect] on the controller's gated clock
 ```
 
 ## How it calibrates

@@ -80,3 +80,23 @@ body 5.2 mV higher at the start of each evaluation at full rate at tt, 4.9 mV at
 grounded body does not move. It is the junction charge of the input pair, which the string's
 resistance and the 0.45 pF hold capacitor do not absorb within a 5 ns cycle. Through the trim gain
 it is about 0.8 mV at the input, which accounts for the tt shift but not the 6 mV at ss_cold.
+
+## Clock-rate detector
+
+rate_detect times the low phase of the controller's gated clock before each enabled edge of a
+calibration. benches/rate.sp runs it behind the kit clock gate with EN high, 40 cycles at 200 MHz
+and then 25 MHz, and prints the delay from the fall of GCLK to SLOW, the time SLOW stays up after the
+rising edge that reads it, and the lowest SLOWB at 200 MHz (`signoff sim signoff/piatrim.toml rate
+--corner C`, with `--at vdd=` for the crossings).
+
+| Corner | Delay (ns) | Hold (ns) | Lowest SLOWB / VDD at 200 MHz |
+|---|---|---|---|
+| tt | 7.07 | 0.67 | 0.997 |
+| ss_cold | 10.23 | 1.08 | 0.997 |
+| ff_hot | 5.73 | 0.52 | 0.996 |
+| ff, 125 C, 1.62 V | 6.37 | 0.72 | 0.996 |
+| ss, -40 C, 1.98 V | 8.08 | 0.64 | 0.997 |
+
+The delay sits between the 2.5 ns low phase of the fast clock and the 20 ns of the low-noise clock
+with a factor of at least 2 each way, and the pin table asks for a low phase of at least 12 ns in
+low-noise mode.
