@@ -8,14 +8,6 @@ XMP2 DIP GP TAIL BP sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.435 as=0.87 pd=3.
 XMN1 DIN GN TAIL BN sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ low Vt for overdrive at 0.81 V cold
 XMN2 DIN GN TAIL BN sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ second finger, shared drain
 
-* ISOLATED WELLS
-* The kit's 1 nOhm series resistance of these diodes adds a node that ngspice cannot resolve
-* (time step too small at random points of long runs), so it is set to zero as the kit's own ESD
-* variant does.
-XDWP BP VDD sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24 rs_int=0 $ p-well of the GP side, 6 x 6 um
-XDWN BN VDD sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24 rs_int=0 $ p-well of the GN side, 6 x 6 um
-XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=64 $ one deep n-well under both wells
-
 * FIRST-STAGE TAIL
 XMT1 TAIL CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low-noise tail, long so it sets the current
 XMT2 TAIL CLKC FTAIL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast-mode tail, minimum width keeps the window long for noise
@@ -49,12 +41,5 @@ XMNP OP ON VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMNN ON OP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pull-down
 XMDP OP DIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DIP releases OP; narrow to cut the crowbar current, gain still enough at ss_cold
 XMDN ON DIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DIN releases ON; narrow to cut the crowbar current, gain still enough at ss_cold
-
-* WIRE LOADS
-CWDP DIP VSS 2f
-CWDN DIN VSS 2f
-CWOP OP VSS 2f
-CWON ON VSS 2f
-CWT TAIL VSS 1f
 
 .ends comparator
