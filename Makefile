@@ -12,11 +12,12 @@ LOWNOISE_fast := 0
 LOWNOISE_lownoise := 1
 LOWNOISE = $(or $(LOWNOISE_$(MODE)),$(error MODE must be fast or lownoise))
 
-.PHONY: all venv rtl pytest sim corners mc rateshift datasheet signoff pending test clean
+.PHONY: all venv rtl pytest sim corners mc rateshift datasheet signoff pending test clean layout drc lvs pex
 
 all: rtl
 
 include mk/rtl.mk
+include mk/layout.mk
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -42,9 +43,11 @@ corners: venv rtl
 mc: venv rtl
 	signoff sim $(CONFIG) offset --corner $(CORNER) --at lownoise=$(LOWNOISE) --samples 30 --seed $(SEED)
 
-# offset of one trim code under calibration and under operating conditions (about 8 CPU-minutes a run)
+# offset of one trim code (48 on BP, the slowest to settle) under calibration and under operating
+# conditions, every corner and mode (fast about 8 CPU-minutes a run, low-noise about five times that)
+SAMPLES ?= 2
 rateshift: venv rtl
-	signoff sim sweeps/sweeps.toml rateshift --corner $(CORNER) --samples 4
+	signoff sim sweeps/sweeps.toml rateshift --corner tt,ss_cold,ff_hot --at lownoise=$(LOWNOISE) --samples $(SAMPLES) -j 4
 
 # datasheet tables and plots from the last whole signoff run
 datasheet: venv

@@ -1,5 +1,16 @@
 piatrim decision delay, fast mode, 200 MHz
 
+.include $ROOT/circuits/input_short.spice
+.include $ROOT/circuits/piatrim_slice.spice
+.include $ROOT/circuits/piatrim_core.spice
+.include $ROOT/circuits/comparator.spice
+.include $ROOT/circuits/side_select.spice
+.include $ROOT/circuits/clock_driver.spice
+.include $ROOT/circuits/sr_latch.spice
+.include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/trim_return.spice
+.include $ROOT/circuits/rate_detect.spice
+
 .param vcm={vdd/2}
 .csparam supply={vdd}
 
@@ -9,9 +20,14 @@ VSS VSS 0 0
 * The output flip-flops belong to the next stage and draw from their own supply.
 VFF VFF 0 {vdd}
 
-* CLOCK AND MODE
+* CLOCK
 VCLK CLK 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
-VEN EN 0 {vdd}
+
+* CONTROLLER PINS
+* Held as after READY: gates in operation, both bodies grounded, code 0 and the
+* controller clock stopped.
+VHIGH HIGH 0 {vdd}
+VLOW LOW 0 0
 VLP LP 0 0
 
 * INPUTS
@@ -23,13 +39,15 @@ VAMP AMP 0 0
 VALT ALT 0 pulse(-1 1 3.75n 10p 10p 4.99n 10n)
 BINP INPS 0 V = {vcm} + v(OFFSET) + v(STEP) * floor((time + 1.25n) / 5n) + v(AMP) * v(ALT)
 VINN INNS 0 {vcm}
-RSP INPS GP 1k
-RSN INNS GN 1k
+VCMS CMS 0 {vcm}
+RSP INPS INP 1k
+RSN INNS INN 1k
+RCM CMS VCM 1k
 
-* DECISION PATH
-XCLK VDD VSS CLK EN CLKC CLKCB clock_driver
-XCMP VDD VSS GP GN VSS VSS CLKC CLKCB LP OP ON comparator
-XSR VDD VSS OP ON OUTP OUTN VALID sr_latch
+* MACRO WITHOUT ITS CONTROLLER
+XINPUT VDD VSS INP INN VCM GP GN LOW HIGH input_short
+XSLICE VDD VSS GP GN CLK HIGH LP LOW LOW LOW LOW LOW LOW LOW
++ LOW LOW HIGH HIGH LOW GCLK OUTP OUTN VALID SLOW piatrim_slice
 
 * NEXT STAGE
 XFP CLK OUTP 0 0 VFF VFF QP sky130_fd_sc_hd__dfxtp_1
@@ -91,7 +109,7 @@ let trip = $start + (first - 0.5) * 0.1m
 set trip = $&trip
 
 * ALTERNATING DECISIONS
-* Cycles 2 to 9 alternate between trip + 1 mV and trip - 1 mV, so every one flips the latch.
+* Cycles 2 to 9 alternate between trip + 1 mV and trip - 1 mV, so every one must flip the latch.
 alter VOFFSET dc = $trip
 alter VSTEP dc = 0
 alter VAMP dc = 1m

@@ -21,9 +21,17 @@
 * TIME SINCE READY
 * counts 1 V a microsecond while READY is high; operating stimuli and the end of a run follow it,
 * so a run lasts as long as its calibration does. The operating window opens once READY is fully up.
+* The 1 TOhm leak gives the operating point a DC path, without which gmin and source stepping fail
+* and the run starts from a transient op; its 1e6 s time constant moves the count by 1e-11.
 bsince 0 since i = v(ready) > {vdd/2} ? 1 : 0
 csince since 0 1u
+rsince since 0 1T
 bmark mark 0 v = v(ready) > {0.9*vdd} ? 1 : 0
+
+* END OF RUN
+* control lines take no parameters, so the run ends where this node turns positive, window_cycles
+* after READY (set by each bench)
+bleft left 0 v = v(since) - {window_cycles*cycle_us}
 
 * SUPPLIES
 * the output loads belong to the next stage and have their own supply

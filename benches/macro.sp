@@ -1,5 +1,5 @@
 * Whole macro: added offset, calibration, then 100 alternating decisions
-.param vdd=1.8 lownoise=0 vos=20m
+.param vdd=1.8 lownoise=0 vos=20m window_cycles=101.5
 .include $ROOT/benches/harness.spice
 
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
@@ -7,10 +7,6 @@ vmode mode 0 {lownoise*vdd}
 
 * +-2 mV alternating from the start; inputs move while CLK is low
 vdiff vdiff 0 pulse(-2m 2m {0.7*tclk} 100p 100p {tclk-100p} {2*tclk})
-
-* END OF RUN
-* control lines take no parameters, so the run ends where this node turns positive
-bleft left 0 v = v(since) - {101.5*cycle_us}
 
 .tran {tclk/19.3} {tcal+102*tclk} 0 {step_max}
 .control

@@ -1,5 +1,5 @@
 * Fast calibration and decisions, MODE raised 1 us before CLK slows, low-noise recalibration and decisions
-.param vdd=1.8 lownoise=0 vos=20m
+.param vdd=1.8 lownoise=0 vos=20m window_cycles=0
 .include $ROOT/benches/harness.spice
 
 * TIMING
@@ -26,15 +26,16 @@ vdiff_slow vdiff_slow 0 pulse(0 4m {tswitch+0.7*tslow} 100p 100p {tslow-100p} {2
 
 * LOW-NOISE OPERATION
 * counts like the harness's timer, but only while MODE is high, so the run ends 20 slow cycles
-* after the second READY
+* after the second READY; the harness's own end of run (window_cycles) is not used here
 blownoise_since 0 lownoise_since i = (v(ready) > {vdd/2}) * (v(mode) > {vdd/2})
 clownoise_since lownoise_since 0 1u
-bleft left 0 v = v(lownoise_since) - {20.5*tslow/1u}
+rlownoise_since lownoise_since 0 1T
+bleft_lownoise left_lownoise 0 v = v(lownoise_since) - {20.5*tslow/1u}
 
 .tran {tfast/19.3} {tswitch+tcal_slow+21*tslow} 0 {tfast/4.83}
 .control
 set filetype=binary
-stop when v(left) > 0
+stop when v(left_lownoise) > 0
 run
 write bench.raw v(clk) v(outp) v(outn) v(valid) v(ready) v(vdiff) v(mark) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit

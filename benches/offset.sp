@@ -1,5 +1,5 @@
 * Residual offset after calibration, by input search at the operating clock
-.param vdd=1.8 lownoise=0 vos=0
+.param vdd=1.8 lownoise=0 vos=0 window_cycles=122
 .include $ROOT/benches/harness.spice
 
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
@@ -12,10 +12,6 @@ vmode mode 0 {lownoise*vdd}
 .param c={cycle_us}
 bdiff vdiff 0 v = pwl(v(since), -1, -10m, {0.5*c}, -10m, {20.5*c}, 10m, {40.5*c}, -10m,
 + {41.5*c}, -2m, {81.5*c}, 2m, {121.5*c}, -2m, 1000, -2m)
-
-* END OF RUN
-* control lines take no parameters, so the run ends where this node turns positive
-bleft left 0 v = v(since) - {122*c}
 
 .tran {tclk/19.3} {tcal+123*tclk} 0 {step_max}
 .control

@@ -1,5 +1,5 @@
 * Supply power in operation after calibration, alternating +-2 mV inputs
-.param vdd=1.8 lownoise=0 vos=5m
+.param vdd=1.8 lownoise=0 vos=5m window_cycles=50.5
 
 * Without mismatch and added offset the comparator sits exactly on its trip, where a noiseless
 * calibration can vote for ever, so a small offset is added.
@@ -8,10 +8,6 @@
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 vmode mode 0 {lownoise*vdd}
 vdiff vdiff 0 pulse(-2m 2m {0.7*tclk} 100p 100p {tclk-100p} {2*tclk})
-
-* END OF RUN
-* control lines take no parameters, so the run ends where this node turns positive
-bleft left 0 v = v(since) - {50.5*cycle_us}
 
 .tran {tclk/19.3} {tcal+51*tclk} 0 {step_max}
 .control

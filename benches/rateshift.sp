@@ -1,6 +1,6 @@
-* Offset of one trim code under calibration and under operating conditions, fast mode
-.param trim_code=32 trim_half=1 trim_on_bp=0
-.param tclk=5n
+* Offset of one trim code under calibration and under operating conditions
+.param trim_code=48 trim_half=1 trim_on_bp=1 lownoise=0
+.param tclk={lownoise > 0.5 ? 40n : 5n}
 .include $ROOT/circuits/piatrim_core.spice
 .include $ROOT/circuits/piatrim_slice.spice
 .csparam supply={vdd}
@@ -29,7 +29,7 @@ ben en 0 V = {vdd} - v(calibrate) * ({vdd} - v(enpulse))
 
 * STATIC TRIM
 vhigh high 0 {vdd}
-vlp lp 0 0
+vlp lp 0 {lownoise*vdd}
 vcode5 code5 0 {vdd*(floor(trim_code/32) - 2*floor(trim_code/64))}
 vcode4 code4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
 vcode3 code3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}

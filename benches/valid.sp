@@ -1,5 +1,16 @@
 piatrim VALID timing against OUTP, 200 MHz
 
+.include $ROOT/circuits/input_short.spice
+.include $ROOT/circuits/piatrim_slice.spice
+.include $ROOT/circuits/piatrim_core.spice
+.include $ROOT/circuits/comparator.spice
+.include $ROOT/circuits/side_select.spice
+.include $ROOT/circuits/clock_driver.spice
+.include $ROOT/circuits/sr_latch.spice
+.include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/trim_return.spice
+.include $ROOT/circuits/rate_detect.spice
+
 .param vcm={vdd/2}
 .csparam supply={vdd}
 
@@ -9,9 +20,14 @@ VSS VSS 0 0
 * The output flip-flops belong to the next stage and draw from their own supply.
 VFF VFF 0 {vdd}
 
-* CLOCK AND MODE
+* CLOCK
 VCLK CLK 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
-VEN EN 0 {vdd}
+
+* CONTROLLER PINS
+* Held as after READY: gates in operation, both bodies grounded, code 0 and the
+* controller clock stopped.
+VHIGH HIGH 0 {vdd}
+VLOW LOW 0 0
 VLP LP 0 0
 
 * INPUTS
@@ -23,13 +39,15 @@ VAMP AMP 0 0
 VALT ALT 0 pulse(-1 1 3.75n 10p 10p 4.99n 10n)
 BINP INPS 0 V = {vcm} + v(OFFSET) + v(STEP) * floor((time + 1.25n) / 5n) + v(AMP) * v(ALT)
 VINN INNS 0 {vcm}
-RSP INPS GP 1k
-RSN INNS GN 1k
+VCMS CMS 0 {vcm}
+RSP INPS INP 1k
+RSN INNS INN 1k
+RCM CMS VCM 1k
 
-* DECISION PATH
-XCLK VDD VSS CLK EN CLKC CLKCB clock_driver
-XCMP VDD VSS GP GN VSS VSS CLKC CLKCB LP OP ON comparator
-XSR VDD VSS OP ON OUTP OUTN VALID sr_latch
+* MACRO WITHOUT ITS CONTROLLER
+XINPUT VDD VSS INP INN VCM GP GN LOW HIGH input_short
+XSLICE VDD VSS GP GN CLK HIGH LP LOW LOW LOW LOW LOW LOW LOW
++ LOW LOW HIGH HIGH LOW GCLK OUTP OUTN VALID SLOW piatrim_slice
 
 * NEXT STAGE
 XFP CLK OUTP 0 0 VFF VFF QP sky130_fd_sc_hd__dfxtp_1
@@ -70,6 +88,7 @@ let cycles = 30
 alter VOFFSET dc = $start
 alter VSTEP dc = 0.1m
 tran 20p 156n
+write staircase.raw v(CLK) v(OUTP) v(OUTN) v(VALID) v(INPS) v(INNS)
 let k = 1
 let first = -1
 while k < cycles
@@ -90,78 +109,16 @@ let trip = $start + (first - 0.5) * 0.1m
 set trip = $&trip
 
 * ALTERNATING DECISIONS
-* Cycles 2 to 17 alternate between trip + 1 mV and trip - 1 mV, odd cycles positive. The
-* decision of a cycle is read from OP and ON just before the clock falls. At every rising edge
-* of VALID, OUTP must already show that decision, and a cycle whose decision did not complete
-* must not raise VALID at all.
+* Cycles 2 to 17 alternate between trip + 1 mV and trip - 1 mV, first with LP low and then
+* with LP high, where a decision may outlast the clock phase and must then raise no VALID.
 alter VOFFSET dc = $trip
 alter VSTEP dc = 0
 alter VAMP dc = 1m
-let full = 0.8 * supply
-set full = $&full
-foreach lowmode 0 1
-  if $lowmode > 0
-    alter VLP dc = $&supply
-  end
-  tran 20p 91n
-  let stale = 0
-  let missing = 0
-  let wrong = 0
-  let rises = 0
-  let k = 2
-  while k < 18
-    let tclk = 0.5n + k * period
-    let tend = tclk + period
-    let tread = tclk + period / 2 - 0.1n
-    meas tran oplevel find v(OP) at = $&tread
-    meas tran onlevel find v(ON) at = $&tread
-    let decided = 0
-    if oplevel > $full
-      let decided = 1
-    end
-    if onlevel > $full
-      let decided = 1
-    end
-    let positive = 0
-    if oplevel > onlevel
-      let positive = 1
-    end
-    meas tran validmax max v(VALID) from = $&tclk to = $&tend
-    if validmax > half
-      let rises = rises + 1
-      meas tran validrise when v(VALID) = $&half rise = 1 from = $&tclk
-      meas tran shownlevel find v(OUTP) at = $&validrise
-      let shown = 0
-      if shownlevel > half
-        let shown = 1
-      end
-      if decided < 1
-        let stale = stale + 1
-      else
-        if shown ne positive
-          let stale = stale + 1
-        end
-      end
-    else
-      let missing = missing + 1
-    end
-    let expected = k - 2 * floor(k / 2)
-    if positive ne expected
-      let wrong = wrong + 1
-    end
-    let k = k + 1
-  end
-  if $lowmode < 1
-    let trip_mv = $trip * 1000
-    echo "trip_mv = $&trip_mv"
-    echo "stale = $&stale"
-    echo "missing = $&missing"
-    echo "wrong = $&wrong"
-  else
-    echo "lownoise_stale = $&stale"
-    echo "lownoise_valid = $&rises"
-  end
-end
+tran 20p 91n
+write alternate.raw v(CLK) v(OUTP) v(OUTN) v(VALID) v(INPS) v(INNS) v(XSLICE.OP) v(XSLICE.ON)
+alter VLP dc = $&supply
+tran 20p 91n
+write lownoise.raw v(CLK) v(OUTP) v(OUTN) v(VALID) v(INPS) v(INNS) v(XSLICE.OP) v(XSLICE.ON)
 quit
 .endc
 

@@ -14,9 +14,8 @@ from .decisions import errors, extract, monotonic_runs
 from .delay import decision_delays, worst_delay
 from .energy import power_over_cycles
 from .offset import residual, trip_point
+from .valid import check_valid
 from .waveform import MeasurementError, crossings, sample
-
-FINE_STEP = 0.2e-3  # runs stepping at most this much a cycle count as fine
 
 
 class Run:
@@ -83,15 +82,23 @@ def figures_macro(folder, vdd):
     return figures
 
 
+def with_valid(decisions):
+    """Inputs and OUTP of the decisions that raised VALID; OUTP of the others is stale."""
+    if not np.any(decisions.valid):
+        raise MeasurementError("no decision raised VALID")
+    return decisions.inputs[decisions.valid], decisions.outp[decisions.valid]
+
+
 def sweep_trips(decisions):
     """Trip points of the finest up and down sweeps that cross the trip."""
     found = {}
-    for start, stop in monotonic_runs(decisions.inputs):
-        inputs = decisions.inputs[start:stop]
+    inputs_all, outp_all = with_valid(decisions)
+    for start, stop in monotonic_runs(inputs_all):
+        inputs = inputs_all[start:stop]
         direction = "up" if inputs[-1] > inputs[0] else "down"
         step = float(np.median(np.abs(np.diff(inputs))))
         try:
-            trip = trip_point(inputs, decisions.outp[start:stop])
+            trip = trip_point(inputs, outp_all[start:stop])
         except MeasurementError:
             continue
         if direction not in found or step < found[direction][1]:
@@ -140,29 +147,64 @@ def figures_power(folder, vdd, cycles=40):
     return {"fast_uw": watts * 1e6}
 
 
+def staircase_trip(folder, vdd):
+    """Trip point from the fine staircase of the delay and valid decks."""
+    staircase = Run(os.path.join(folder, "staircase.raw"), vdd, vdiff=("inps", "inns"))
+    return trip_point(*with_valid(staircase.decisions(STAIRCASE_START, None)))
+
+
+def alternating(folder, name, vdd, trip):
+    """A run of alternating decisions, its edges and the sign of each input.
+
+    An edge less than 0.9 of a period before the end of the run is left out.
+    """
+    run = Run(os.path.join(folder, name), vdd, vdiff=("inps", "inns"))
+    edges = run.rises("clk")
+    edges = edges[edges >= ALTERNATE_START]
+    if edges.size < 2:
+        raise MeasurementError(f"{name} holds fewer than two alternating edges")
+    period = np.median(np.diff(edges))
+    edges = edges[edges + 0.9 * period < run.time[-1]]
+    if edges.size < ALTERNATE_DECISIONS:
+        raise MeasurementError(f"{name} holds {edges.size} alternating decisions, "
+                               f"fewer than {ALTERNATE_DECISIONS}")
+    overdrive = sample(run.time, run["vdiff"], edges) - trip
+    if np.any(np.abs(np.abs(overdrive) - 1e-3) > 0.15e-3):
+        raise MeasurementError(f"the inputs of {name} are not trip +-1 mV")
+    return run, edges, overdrive > 0
+
+
 def figures_delay(folder, vdd):
     """Trip point from the fine staircase, then the worst delay at trip +-1 mV."""
-    staircase = Run(os.path.join(folder, "staircase.raw"), vdd, vdiff=("inps", "inns"))
-    decisions = staircase.decisions(STAIRCASE_START, None)
-    trip = trip_point(decisions.inputs, decisions.outp)
+    trip = staircase_trip(folder, vdd)
+    run, edges, _ = alternating(folder, "alternate.raw", vdd, trip)
+    delays = decision_delays(run.time, run["clk"], run["outp"], run["outn"], vdd / 2, edges)
+    return {"fast_ns": worst_delay(delays) * 1e9, "trip_mv": trip * 1e3, "decisions": int(edges.size)}
 
-    alternate = Run(os.path.join(folder, "alternate.raw"), vdd, vdiff=("inps", "inns"))
-    edges = alternate.rises("clk")
-    edges = edges[edges >= ALTERNATE_START]
-    overdrive = sample(alternate.time, alternate["vdiff"], edges) - trip
-    if np.any(np.abs(np.abs(overdrive) - 1e-3) > 0.15e-3):
-        raise MeasurementError("the alternating inputs are not trip +-1 mV")
-    delays = decision_delays(alternate.time, alternate["clk"], alternate["outp"],
-                             alternate["outn"], vdd / 2, edges)
-    return {"fast_ns": worst_delay(delays) * 1e9, "trip_mv": trip * 1e3,
-            "flips": int(np.sum(np.isfinite(delays)))}
+
+def figures_valid(folder, vdd):
+    """VALID edges against OUTP at trip +-1 mV, with LP low and then high."""
+    trip = staircase_trip(folder, vdd)
+    figures = {"trip_mv": trip * 1e3}
+    for prefix, name in (("", "alternate.raw"), ("lownoise_", "lownoise.raw")):
+        run, edges, expected = alternating(folder, name, vdd, trip)
+        counts = check_valid(run.time, run["clk"], run["xslice.op"], run["xslice.on"], run["outp"],
+                             run["valid"], edges, expected, vdd / 2, 0.8 * vdd)
+        figures[f"{prefix}valid"] = counts.rises
+        figures[f"{prefix}stale"] = counts.stale
+        figures[f"{prefix}wrong"] = counts.wrong
+        if not prefix:
+            figures["missing"] = counts.missing
+    return figures
 
 
 STAIRCASE_START = 5e-9    # the first decision after power-up is left out
 ALTERNATE_START = 10e-9   # cycles 2 on alternate about the trip point
+ALTERNATE_DECISIONS = 8
 
 FIGURES = {
     "delay": figures_delay,
+    "valid": figures_valid,
     "macro": figures_macro,
     "modeswitch": figures_macro,
     "offset": figures_offset,

@@ -37,9 +37,11 @@ def decision_delays(time, clock, outp, outn, threshold, edges=None):
 
 
 def worst_delay(delays):
-    """The longest delay among decisions that flipped the latch."""
+    """The longest delay; every decision must have flipped the latch."""
     delays = np.asarray(delays, dtype=float)
-    flipped = delays[np.isfinite(delays)]
-    if flipped.size == 0:
-        raise MeasurementError("no decision flipped the latch")
-    return float(flipped.max())
+    if delays.size == 0:
+        raise MeasurementError("no decision")
+    unflipped = int(np.sum(~np.isfinite(delays)))
+    if unflipped:
+        raise MeasurementError(f"{unflipped} of {delays.size} decisions did not flip the latch")
+    return float(delays.max())

@@ -11,7 +11,7 @@ MODES = (("fast", "fast_mv"), ("lownoise", "lownoise_mv"))
 
 
 def read_run(path):
-    """Read the scalars and the input-referred spectrum written by the noise deck."""
+    """Read the scalars and the differential drain-current spectrum (A/rtHz) written by the noise deck."""
     scalars = {}
     rows = []
     with open(path) as handle:
@@ -81,12 +81,13 @@ def window_variance(frequency, density, window):
 def input_noise(frequency, density, window, cap, gm, temp_k):
     """Input-referred rms noise of one decision, in volts.
 
-    The pair's noise is averaged over the integration window. The reset noise kT/C frozen on
-    each of DIP and DIN is referred to the input through the integration gain gm T / C.
+    The drain-current noise is averaged over the integration window and referred to the input
+    through the low-frequency transconductance gm. The reset noise kT/C frozen on each of DIP
+    and DIN is referred through the integration gain gm T / C.
     """
     gain = gm * window / cap
     reset = 2.0 * BOLTZMANN * temp_k / cap / gain**2
-    return float(np.sqrt(window_variance(frequency, density, window) + reset))
+    return float(np.sqrt(window_variance(frequency, density, window) / gm**2 + reset))
 
 
 def run_noise(path):

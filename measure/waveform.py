@@ -34,7 +34,3 @@ def sample(time, value, at):
         raise MeasurementError("sample time outside the simulated span")
     return np.interp(at, time, value)
 
-
-def levels(time, value, at, threshold):
-    """Logic levels (True above threshold) at the given times."""
-    return sample(time, value, at) > threshold

@@ -2,8 +2,12 @@
 `timescale 1ns / 1ps
 
 module cal_ctrl #(
-    parameter logic [3:0] LEAD_FAST = 4'd4,     // votes of lead that end a step in fast mode
-    parameter logic [3:0] LEAD_LOWNOISE = 4'd2  // and in low-noise mode
+    parameter int unsigned LEAD_FAST = 4,          // votes of lead that end a step in fast mode
+    parameter int unsigned LEAD_LOWNOISE = 2,      // and in low-noise mode
+    // Enabled edges after which a step ends anyway: four and eight times the mean step at the
+    // trip (the lead squared), which a step at the trip reaches in 0.8 % and 1.5e-5 of cases
+    parameter int unsigned ATTEMPTS_FAST = 64,
+    parameter int unsigned ATTEMPTS_LOWNOISE = 32
 ) (
     input  logic       clk,       // gated clock from the slice's clock gate
     input  logic       rst_n,
@@ -26,6 +30,17 @@ module cal_ctrl #(
     output logic [6:0] trim
 );
 
+  localparam int unsigned LEAD_MAX = LEAD_FAST > LEAD_LOWNOISE ? LEAD_FAST : LEAD_LOWNOISE;
+  localparam int unsigned ATTEMPTS_MAX = ATTEMPTS_FAST > ATTEMPTS_LOWNOISE ? ATTEMPTS_FAST : ATTEMPTS_LOWNOISE;
+  localparam int LEAD_BITS = $clog2(LEAD_MAX + 1) + 1;
+  localparam int ATTEMPT_BITS = $clog2(ATTEMPTS_MAX);
+
+  // A step without noise must end by its lead, not by the cap
+  if (LEAD_FAST < 1 || LEAD_LOWNOISE < 1 || ATTEMPTS_FAST <= LEAD_FAST || ATTEMPTS_LOWNOISE <= LEAD_LOWNOISE)
+    begin : bad_parameters
+      $error("cal_ctrl: each lead must be at least 1 and below its attempt cap");
+    end
+
   typedef enum logic [2:0] {
     START,
     POLARITY,
@@ -44,8 +59,9 @@ module cal_ctrl #(
   logic done, en_request, vote_pending, side, vote_slow;
   logic [3:0] count;
   logic [2:0] bit_index;
-  logic signed [3:0] lead, lead_next, lead_limit;
-  logic vote_seen, step_end, trimmed_wins, restart, wake;
+  logic [ATTEMPT_BITS-1:0] attempts, attempt_last;
+  logic signed [LEAD_BITS-1:0] lead, lead_next, lead_limit;
+  logic vote_seen, vote_counts, step_end, p_ahead, n_ahead, trimmed_wins, restart, wake;
 
   // RESET
   always_ff @(posedge clk or negedge rst_n)
@@ -92,11 +108,18 @@ module cal_ctrl #(
     else valid_flag <= !valid_flag;
 
   // VOTE
-  assign lead_limit = lp ? $signed(LEAD_LOWNOISE) : $signed(LEAD_FAST);
-  assign lead_next = outp ? lead + 4'sd1 : lead - 4'sd1;
+  // A step also ends after its last attempt, counted or not, and is then decided by the sign
+  // of the lead. A tie counts as OUTP low in the polarity step (BP trimmed) and as a win of
+  // the trimmed side in a bit step, so a comparator that never decides leaves code 0.
+  assign lead_limit = lp ? LEAD_BITS'(LEAD_LOWNOISE) : LEAD_BITS'(LEAD_FAST);
+  assign attempt_last = lp ? ATTEMPT_BITS'(ATTEMPTS_LOWNOISE - 1) : ATTEMPT_BITS'(ATTEMPTS_FAST - 1);
   assign vote_seen = valid_flag != flag_copy;
-  assign step_end = lead_next == lead_limit || lead_next == -lead_limit;
-  assign trimmed_wins = side ? outp : !outp;
+  assign vote_counts = vote_seen && (vote_slow || !lp);
+  assign lead_next = !vote_counts ? lead : outp ? lead + 1 : lead - 1;
+  assign step_end = lead_next == lead_limit || lead_next == -lead_limit || attempts == attempt_last;
+  assign p_ahead = lead_next > 0;
+  assign n_ahead = lead_next < 0;
+  assign trimmed_wins = side ? !n_ahead : !p_ahead;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge reset_n)
@@ -107,7 +130,8 @@ module cal_ctrl #(
       en_request <= 1'b0;
       vote_pending <= 1'b0;
       vote_slow <= 1'b0;
-      lead <= 4'sd0;
+      lead <= '0;
+      attempts <= '0;
       bit_index <= 3'd5;
       side <= 1'b0;
       lp <= 1'b0;
@@ -120,28 +144,31 @@ module cal_ctrl #(
       half <= 1'b0;
       trim <= 7'd0;
     end else if (restart) begin
+      // READY and EN fall on the next falling edge, and the trim path is cleared one edge
+      // later in START, so no switch moves while READY is high or the comparator is clocked.
       state <= START;
       done <= 1'b0;
-      count <= 4'd0;
       en_request <= 1'b0;
       vote_pending <= 1'b0;
-      vote_slow <= 1'b0;
-      lead <= 4'sd0;
-      short_in <= 1'b1;
-      selp <= 1'b0;
-      seln <= 1'b0;
-      gndp <= 1'b1;
-      gndn <= 1'b1;
-      code <= 6'd0;
-      half <= 1'b0;
     end else begin
       count <= count + 4'd1;
       en_request <= 1'b0;
 
       case (state)
-        // EN fell at the restart edge, so LP may follow MODE now
+        // READY and EN fell on the last falling edge
         START: begin
+          count <= 4'd0;
+          vote_slow <= 1'b0;
+          lead <= '0;
+          attempts <= '0;
           lp <= mode_sync[1];
+          short_in <= 1'b1;
+          selp <= 1'b0;
+          seln <= 1'b0;
+          gndp <= 1'b1;
+          gndn <= 1'b1;
+          code <= 6'd0;
+          half <= 1'b0;
           state <= POLARITY;
         end
 
@@ -157,28 +184,27 @@ module cal_ctrl #(
 
           if (count == 4'd0 && vote_pending) begin
             vote_pending <= 1'b0;
-            if (vote_seen && (vote_slow || !lp)) begin
-              lead <= step_end ? 4'sd0 : lead_next;
+            lead <= step_end ? '0 : lead_next;
+            attempts <= step_end ? '0 : attempts + 1'b1;
 
-              if (step_end && state == POLARITY) begin
-                // OUTP high: the P side is stronger, so BN is trimmed
-                side <= !outp;
-                selp <= !outp;
-                gndp <= outp;
-                seln <= outp;
-                gndn <= !outp;
-                code <= 6'b100000;
-                bit_index <= 3'd5;
-                state <= SEARCH;
-              end else if (step_end) begin
-                if (trimmed_wins) code[bit_index] <= 1'b0;
-                if (bit_index == 3'd0) begin
-                  half <= 1'b1;
-                  state <= SETTLE_HALF;
-                end else begin
-                  code[bit_index-3'd1] <= 1'b1;
-                  bit_index <= bit_index - 3'd1;
-                end
+            if (step_end && state == POLARITY) begin
+              // P ahead: the P side is stronger, so BN is trimmed
+              side <= !p_ahead;
+              selp <= !p_ahead;
+              gndp <= p_ahead;
+              seln <= p_ahead;
+              gndn <= !p_ahead;
+              code <= 6'b100000;
+              bit_index <= 3'd5;
+              state <= SEARCH;
+            end else if (step_end) begin
+              if (trimmed_wins) code[bit_index] <= 1'b0;
+              if (bit_index == 3'd0) begin
+                half <= 1'b1;
+                state <= SETTLE_HALF;
+              end else begin
+                code[bit_index-3'd1] <= 1'b1;
+                bit_index <= bit_index - 3'd1;
               end
             end
           end

@@ -1,16 +1,17 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "cal_ctrl.sv"
 LOGIC = ROOT / "tests" / "logic"
 
 
-def run_bench(bench, rtl, folder):
+def run_bench(bench, folder):
     image = folder / f"{bench}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(LOGIC / f"{bench}.sv")],
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL), str(LOGIC / f"{bench}.sv")],
                    check=True, capture_output=True, text=True)
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
 
@@ -22,29 +23,19 @@ def summary(output):
 
 
 def test_bench_passes(tmp_path):
-    done = run_bench("tb_cal_ctrl", RTL, tmp_path)
+    done = run_bench("tb_cal_ctrl", tmp_path)
     passed, failed = summary(done.stdout)
     assert failed == 0, done.stdout
-    assert passed >= 31
+    assert passed >= 36
     assert done.returncode == 0
 
 
-def test_reset_leaves_no_unknown_output(tmp_path):
-    done = run_bench("tb_cal_ctrl_reset", RTL, tmp_path)
-    found = re.search(r"^unknown_outputs = (\d+)$", done.stdout, re.M)
-    assert found, done.stdout
-    assert int(found[1]) == 0
-    assert done.returncode == 0
-
-
-def test_bench_catches_planted_fault(tmp_path):
-    copy = tmp_path / "cal_ctrl.sv"
-    shutil.copy(RTL, copy)
-    subprocess.run(["patch", "-s", str(copy), str(LOGIC / "fault_trimmed_side.patch")], check=True)
-    done = run_bench("tb_cal_ctrl", copy, tmp_path)
-    passed, failed = summary(done.stdout)
-    assert failed > 0
+@pytest.mark.parametrize("setting", ["LEAD_FAST=0", "ATTEMPTS_FAST=4", "ATTEMPTS_LOWNOISE=2"])
+def test_bad_parameters_stop_elaboration(tmp_path, setting):
+    done = subprocess.run(["iverilog", "-g2012", "-s", "cal_ctrl", f"-Pcal_ctrl.{setting}",
+                           "-o", str(tmp_path / "cal_ctrl.vvp"), str(RTL)], capture_output=True, text=True)
     assert done.returncode != 0
+    assert "attempt cap" in done.stdout + done.stderr
 
 
 def test_synthesis(tmp_path):

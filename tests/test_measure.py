@@ -110,7 +110,8 @@ def test_delay_from_the_clock_midpoint():
 @pytest.mark.parametrize("order", [[0.7e-9, 1.4e-9], [1.4e-9, 0.7e-9]])
 def test_worst_delay_in_either_order(order):
     time, clock, outp, outn = clocked_outputs(order)
-    worst = worst_delay(decision_delays(time, clock, outp, outn, 0.9))
+    edges = crossings(time, clock, 0.9, "rise")[:2]
+    worst = worst_delay(decision_delays(time, clock, outp, outn, 0.9, edges))
     assert worst == pytest.approx(1.4e-9 - 25e-12, abs=3e-12)
 
 
@@ -183,11 +184,12 @@ def test_power_window_outside_the_run_fails():
 
 # DECISIONS OF THE MACRO BENCHES
 
-def macro_waveforms(trip, inputs, period=5e-9, vdd=1.8, drop_valid=()):
+def macro_waveforms(trip, inputs, period=5e-9, vdd=1.8, drop_valid=(), stale=()):
     """A latched comparator with the given trip point, fed one input per cycle.
 
     Each input is applied 0.3 of a period before its rising edge, while the
-    clock is low, as the benches do.
+    clock is low, as the benches do. Cycles in stale raise no VALID and leave
+    OUTP as it was.
     """
     inputs = np.asarray(inputs)
     count = inputs.size
@@ -198,12 +200,15 @@ def macro_waveforms(trip, inputs, period=5e-9, vdd=1.8, drop_valid=()):
     clock[0] = 0.0
     applied = np.clip(np.floor(time / period + 0.3).astype(int), 0, count - 1)
     vdiff = inputs[applied]
-    current = np.where(inputs[np.clip(cycle, 0, count - 1)] > trip, vdd, 0.0)
-    previous = np.where(inputs[np.clip(cycle - 1, 0, count - 1)] > trip, vdd, 0.0)
+    latched = inputs > trip
+    for held in sorted(stale):
+        latched[held] = latched[held - 1]
+    current = np.where(latched[np.clip(cycle, 0, count - 1)], vdd, 0.0)
+    previous = np.where(latched[np.clip(cycle - 1, 0, count - 1)], vdd, 0.0)
     decided = phase > 1e-9
     outp = np.where(decided, current, previous)
     valid = np.where(decided & (phase < period / 2), vdd, 0.0)
-    for dropped in drop_valid:
+    for dropped in tuple(drop_valid) + tuple(stale):
         valid[cycle == dropped] = 0.0
     return time, clock, outp, vdd - outp, valid, vdiff
 
@@ -223,11 +228,16 @@ def test_monotonic_runs_split_at_turns():
     assert monotonic_runs(inputs) == [(0, 4), (3, 7), (6, 9)]
 
 
-def offset_bench_raw(path, trip, vdd=1.8, period=5e-9):
+FINE_UP = 44     # first cycle of the fine up sweep of offset_bench_raw
+FINE_DOWN = 84   # first cycle of its fine down sweep
+
+
+def offset_bench_raw(path, trip, vdd=1.8, period=5e-9, stale=(), valid=True):
     coarse = np.arange(-9.5, 10, 1.0) * 1e-3
     fine = np.arange(-1.95, 2.0, 0.1) * 1e-3
     inputs = np.concatenate([[-10e-3] * 4, coarse, coarse[::-1], fine, fine[::-1]])
-    time, clock, outp, outn, valid, vdiff = macro_waveforms(trip, inputs, period, vdd)
+    time, clock, outp, outn, valid_rises, vdiff = macro_waveforms(trip, inputs, period, vdd, stale=stale)
+    valid = valid_rises if valid else np.zeros_like(time)
     mark = np.where(time > 3.5 * period, 1.0, 0.0)
     ready = np.full_like(time, vdd)
     vectors = {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn,
@@ -278,8 +288,11 @@ def test_bench_fails_without_supply_setting(tmp_path, monkeypatch):
 
 # DELAY BENCH
 
-def delay_bench_raws(folder, trip, delay, vdd=1.8, period=5e-9):
-    """Staircase and alternating runs of a comparator with a known trip point and delay."""
+def delay_bench_raws(folder, trip, delay, vdd=1.8, period=5e-9, stuck_cycle=None):
+    """Staircase and alternating runs of a comparator with a known trip point and delay.
+
+    In the alternating run the latch keeps its state through stuck_cycle.
+    """
     staircase = trip - 1.5e-3 + np.arange(30) * 0.1e-3
     alternate = trip + np.array([1e-3, -1e-3] * 5)
     for name, inputs in (("staircase.raw", staircase), ("alternate.raw", alternate)):
@@ -287,8 +300,11 @@ def delay_bench_raws(folder, trip, delay, vdd=1.8, period=5e-9):
         cycle = np.floor(time / period).astype(int)
         phase = time - cycle * period
         count = inputs.size
-        now = np.where(inputs[np.clip(cycle, 0, count - 1)] > trip, vdd, 0.0)
-        before = np.where(inputs[np.clip(cycle - 1, 0, count - 1)] > trip, vdd, 0.0)
+        latched = inputs > trip
+        if name == "alternate.raw" and stuck_cycle is not None:
+            latched[stuck_cycle] = latched[stuck_cycle - 1]
+        now = np.where(latched[np.clip(cycle, 0, count - 1)], vdd, 0.0)
+        before = np.where(latched[np.clip(cycle - 1, 0, count - 1)], vdd, 0.0)
         outp = np.where(phase > delay, now, before)
         write(folder / name, {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": vdd - outp,
                               "v(valid)": valid, "v(inps)": 0.9 + vdiff, "v(inns)": np.full_like(time, 0.9)})
@@ -340,3 +356,189 @@ def test_a_second_window_needs_a_recalibration(tmp_path, monkeypatch, capsys, re
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(printed["errors"]) == expected
     assert int(printed["decisions"]) == 15
+
+
+# ALTERNATING DECISIONS
+
+@pytest.mark.parametrize("delays", [[0.9e-9, np.nan], [np.nan, 0.9e-9]])
+def test_worst_delay_fails_on_a_decision_that_did_not_flip(delays):
+    with pytest.raises(MeasurementError):
+        worst_delay(delays)
+
+
+def test_delay_bench_fails_when_one_edge_does_not_flip(tmp_path, monkeypatch):
+    delay_bench_raws(tmp_path, 0.2e-3, 1.3e-9, stuck_cycle=5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "delay"]) == 1
+
+
+def comparator_waveforms(trip, inputs, period=5e-9, vdd=1.8, missing=(), early=(), inverted=False):
+    """OP, ON, OUTP and VALID of a comparator with a known trip, one input a cycle.
+
+    OP or ON rises 0.8 ns after each edge, OUTP follows at 1.0 ns and VALID at 1.2 ns; all
+    three comparator nodes reset with the clock. Cycles in missing raise no VALID, cycles in
+    early raise it at 0.9 ns, before OUTP changes, and inverted swaps the decision.
+    """
+    inputs = np.asarray(inputs)
+    count = inputs.size
+    index = np.arange(count * 400 + 1)
+    time = index * period / 400
+    cycle = np.clip(index // 400, 0, count - 1)
+    phase = (index % 400) * period / 400
+    # the clock rises one sample into each cycle, so every edge lies inside its own cycle
+    clock = np.where((index % 400 >= 1) & (index % 400 <= 200), vdd, 0.0)
+    applied = np.clip((index + 120) // 400, 0, count - 1)
+    positive = (inputs > trip) != inverted
+    now = positive[cycle]
+    before = positive[np.clip(cycle - 1, 0, count - 1)]
+    evaluating = phase < period / 2
+    op = np.where(evaluating & (phase > 0.8e-9) & now, vdd, 0.0)
+    on = np.where(evaluating & (phase > 0.8e-9) & ~now, vdd, 0.0)
+    outp = np.where(np.where(phase > 1.0e-9, now, before), vdd, 0.0)
+    rise = np.where(np.isin(cycle, early), 0.9e-9, 1.2e-9)
+    valid = np.where(evaluating & (phase > rise) & ~np.isin(cycle, missing), vdd, 0.0)
+    return {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": vdd - outp, "v(valid)": valid,
+            "v(xslice.op)": op, "v(xslice.on)": on,
+            "v(inps)": 0.9 + inputs[applied], "v(inns)": np.full_like(time, 0.9)}
+
+
+def valid_bench_raws(folder, trip, **faults):
+    """Staircase and both alternating runs of the valid deck; faults apply to the fast run."""
+    staircase = trip - 1.5e-3 + np.arange(30) * 0.1e-3
+    alternate = trip + np.array([1e-3, -1e-3] * 9)
+    write(folder / "staircase.raw", comparator_waveforms(trip, staircase))
+    write(folder / "alternate.raw", comparator_waveforms(trip, alternate, **faults))
+    write(folder / "lownoise.raw", comparator_waveforms(trip, alternate))
+
+
+def valid_figures(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "valid"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("trip", [0.25e-3, -0.47e-3])
+def test_valid_bench_on_a_sound_latch(tmp_path, monkeypatch, capsys, trip):
+    valid_bench_raws(tmp_path, trip)
+    printed = valid_figures(tmp_path, monkeypatch, capsys)
+    assert printed["trip_mv"] == pytest.approx(trip * 1e3, abs=0.051)
+    assert printed["valid"] == 16 and printed["lownoise_valid"] == 16
+    assert printed["stale"] == printed["missing"] == printed["wrong"] == 0
+    assert printed["lownoise_stale"] == printed["lownoise_wrong"] == 0
+
+
+def test_valid_bench_counts_missing_edges(tmp_path, monkeypatch, capsys):
+    valid_bench_raws(tmp_path, 0.1e-3, missing=(4, 9, 10))
+    printed = valid_figures(tmp_path, monkeypatch, capsys)
+    assert printed["missing"] == 3 and printed["valid"] == 13
+    assert printed["stale"] == printed["wrong"] == 0
+
+
+def test_valid_bench_on_a_stuck_valid(tmp_path, monkeypatch, capsys):
+    valid_bench_raws(tmp_path, 0.1e-3, missing=range(2, 18))
+    printed = valid_figures(tmp_path, monkeypatch, capsys)
+    assert printed["missing"] == 16 and printed["valid"] == 0
+
+
+def test_valid_bench_counts_early_edges_as_stale(tmp_path, monkeypatch, capsys):
+    valid_bench_raws(tmp_path, 0.1e-3, early=(6, 7))
+    printed = valid_figures(tmp_path, monkeypatch, capsys)
+    assert printed["stale"] == 2 and printed["wrong"] == 2
+    assert printed["missing"] == 0
+
+
+def test_valid_bench_counts_wrong_decisions(tmp_path, monkeypatch, capsys):
+    # an inverted comparator agrees with its own latch, so only the input's sign shows it
+    valid_bench_raws(tmp_path, 0.1e-3, inverted=True)
+    (tmp_path / "staircase.raw").unlink()
+    write(tmp_path / "staircase.raw", comparator_waveforms(0.1e-3, 0.1e-3 - 1.5e-3 + np.arange(30) * 0.1e-3))
+    printed = valid_figures(tmp_path, monkeypatch, capsys)
+    assert printed["wrong"] == 16
+    assert printed["stale"] == printed["missing"] == 0
+
+
+def test_valid_bench_fails_on_missing_and_garbled_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    valid_bench_raws(tmp_path, 0.1e-3)
+    (tmp_path / "lownoise.raw").unlink()
+    assert bench.main(["bench", "valid"]) == 1
+    shutil.copy(CASES / "raw_garbled.bin", tmp_path / "lownoise.raw")
+    assert bench.main(["bench", "valid"]) == 1
+
+
+def test_valid_bench_fails_on_a_short_run(tmp_path, monkeypatch):
+    valid_bench_raws(tmp_path, 0.1e-3)
+    vectors = comparator_waveforms(0.1e-3, 0.1e-3 + np.array([1e-3, -1e-3] * 3))
+    write(tmp_path / "alternate.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "valid"]) == 1
+
+
+# DECISIONS WITHOUT VALID
+
+def test_offset_ignores_decisions_without_valid(tmp_path, monkeypatch, capsys):
+    # the first fine decisions above the trip raise no VALID and OUTP still holds the
+    # previous one, which would move both trips by 0.1 mV
+    trip = 0.42e-3
+    offset_bench_raw(tmp_path / "bench.raw", trip, stale=(FINE_UP + 24, FINE_DOWN + 16))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "offset"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["up_trip_mv"]) == pytest.approx(0.45, abs=0.001)
+    assert float(printed["down_trip_mv"]) == pytest.approx(0.35, abs=0.001)
+
+
+def test_offset_fails_when_no_decision_raises_valid(tmp_path, monkeypatch):
+    offset_bench_raw(tmp_path / "bench.raw", 0.42e-3, valid=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "offset"]) == 1
+
+
+# PRE-TRIM OFFSET
+
+def pretrim_bench_raw(path, trip, center, vdd=1.8, period=5e-9, stale=()):
+    """The fine ramp of the pretrim deck, up and down over +-10 mV about center."""
+    up = center + np.arange(-10.0, 10.5, 1.0) * 1e-3
+    inputs = np.concatenate([[center - 10e-3] * 4, up, up[::-1][1:]])
+    time, clock, outp, outn, valid, vdiff = macro_waveforms(trip, inputs, period, vdd, stale=stale)
+    mark = np.where(time > 3.5 * period, 1.0, 0.0)
+    write(path, {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn,
+                 "v(valid)": valid, "v(vdiff)": vdiff, "v(mark)": mark})
+
+
+@pytest.mark.parametrize("trip, center", [(23.7e-3, 24.5e-3), (-31.2e-3, -32.0e-3)])
+def test_pretrim_offset_far_from_zero(tmp_path, monkeypatch, capsys, trip, center):
+    pretrim_bench_raw(tmp_path / "bench.raw", trip, center)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "pretrim"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_mv"]) == pytest.approx(trip * 1e3, abs=0.51)
+
+
+def test_pretrim_ignores_decisions_without_valid(tmp_path, monkeypatch, capsys):
+    # trip 1.1 mV on a ramp about 0: the first decision above it (2 mV, cycle 16) keeps
+    # OUTP low without VALID. Left out, the up trip reads 2 mV and the down trip 1.5 mV;
+    # taken, the up trip would read 2.5 mV.
+    pretrim_bench_raw(tmp_path / "bench.raw", 1.1e-3, 0.0, stale=(16,))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "pretrim"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_mv"]) == pytest.approx(1.75, abs=0.01)
+
+
+def test_pretrim_fails_when_the_ramp_misses_the_trip(tmp_path, monkeypatch):
+    pretrim_bench_raw(tmp_path / "bench.raw", 12e-3, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["bench", "pretrim"]) == 1
+    shutil.copy(CASES / "raw_garbled.bin", tmp_path / "bench.raw")
+    assert bench.main(["bench", "pretrim"]) == 1

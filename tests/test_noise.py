@@ -17,8 +17,8 @@ def case(name):
 
 
 def test_white_noise_over_window_and_reset():
-    # 10 nV/rtHz averaged over 1 ns is 10n / sqrt(2 ns). With gm T / C = 1 the reset term
-    # is the differential kT/C itself.
+    # 1 pA/rtHz through 0.1 mS is 10 nV/rtHz, which averaged over 1 ns is 10n / sqrt(2 ns).
+    # With gm T / C = 1 the reset term is the differential kT/C itself.
     expected_window = 1e-8 / np.sqrt(2e-9)
     expected_reset = np.sqrt(2 * BOLTZMANN * 300 / 1e-13)
     expected = np.hypot(expected_window, expected_reset)
@@ -28,7 +28,15 @@ def test_white_noise_over_window_and_reset():
 def test_white_noise_alone():
     scalars, frequency, density = noise.read_run(case("noise_white.txt"))
     variance = noise.window_variance(frequency, density, scalars["window_s"])
-    assert np.sqrt(variance) == pytest.approx(1e-8 / np.sqrt(2e-9), rel=0.02)
+    assert np.sqrt(variance) == pytest.approx(1e-12 / np.sqrt(2e-9), rel=0.02)
+
+
+def test_drain_noise_is_referred_through_gm():
+    scalars, frequency, density = noise.read_run(case("noise_white.txt"))
+    low = noise.input_noise(frequency, density, 1e-9, 1e-18, 1e-4, 300)
+    high = noise.input_noise(frequency, density, 1e-9, 1e-18, 2e-4, 300)
+    assert low == pytest.approx(1e-8 / np.sqrt(2e-9), rel=0.02)
+    assert low / high == pytest.approx(2.0, rel=1e-3)
 
 
 def test_longer_window_averages_more():

@@ -6,6 +6,9 @@ module tb_cal_ctrl;
   localparam real FAST_PERIOD = 5.0;
   localparam real LOWNOISE_PERIOD = 40.0;
   localparam int TIMEOUT_CYCLES = 20000;
+  localparam int STEPS = 7;  // polarity and six bits
+  localparam int CAP_FAST = 64;  // attempts of one step
+  localparam int CAP_LOWNOISE = 32;
 
   // SLICE MODEL
   real period = FAST_PERIOD;
@@ -14,7 +17,8 @@ module tb_cal_ctrl;
   real delay_fast = 1.0;  // decision time after CLKC rises
   real delay_lownoise = 6.0;  // longer than the high phase at 200 MHz
   int flip_every = 0;  // invert every n-th decision
-  int drop_every = 0;  // no decision on every n-th enabled cycle
+  int drop_every = 0;  // no VALID, and OUTP wrong, on every n-th attempt of a calibration
+  bit alternate = 1'b0;  // OUTP high on odd attempts, low on even ones
 
   logic clk_pin = 1'b0, rst_n = 1'b1, cal = 1'b0, mode = 1'b0;
   logic outp = 1'b0, valid = 1'b0, gate_q = 1'b0, slow_clock = 1'b0;
@@ -76,36 +80,43 @@ module tb_cal_ctrl;
   always @(ramp_done) if (ramp_done == ramp_starts && !gclk && en) slow_clock = 1'b1;
 
   int enabled_cycles = 0, decisions = 0, dropped = 0;
+  int votes_taken = 0, case_start_cycle = 0, case_start_votes = 0;
 
-  function automatic logic decide();
+  function automatic logic decide(input int attempt);
     real trimmed, strength;
     logic answer;
     trimmed = lsb_mv * ($itor(code) + 0.5 * $itor(half));
     strength = offset_mv + (selp ? trimmed : 0.0) - (seln ? trimmed : 0.0);
     answer = strength > 0.0;
     if (flip_every != 0 && decisions % flip_every == 0) answer = !answer;
+    if (alternate) answer = attempt % 2 == 1;
     return answer;
   endfunction
 
-  // A decision needs CLKC high for the whole decision time
-  int votes_taken = 0;
-  always @(posedge clkc) begin
-    enabled_cycles++;
-    if (!ready) votes_taken++;
-  end
-
-  always @(posedge clkc) begin : comparator
-    int rise;
-    rise = enabled_cycles;
-    if (drop_every != 0 && enabled_cycles % drop_every == 0) dropped++;
-    else begin
-      #(lp ? delay_lownoise : delay_fast);
-      if (clkc && enabled_cycles == rise) begin
+  // A decision needs CLKC high for the whole decision time. A dropped one leaves OUTP showing
+  // the wrong answer without VALID, as a stale latch would, so a controller that counts it fails.
+  task automatic comparator(input int rise, input int attempt, input bit drop);
+    #(lp ? delay_lownoise : delay_fast);
+    if (clkc && enabled_cycles == rise)
+      if (drop) outp <= !decide(attempt);
+      else begin
         decisions++;
-        outp <= decide();
+        outp <= decide(attempt);
         valid <= 1'b1;
       end
-    end
+  endtask
+
+  always @(posedge clkc) begin
+    int attempt;
+    bit drop;
+    enabled_cycles++;
+    if (!ready) votes_taken++;
+    attempt = votes_taken - case_start_votes;
+    drop = !ready && drop_every != 0 && attempt % drop_every == 0;
+    if (drop) dropped++;
+    fork
+      comparator(enabled_cycles, attempt, drop);
+    join_none
   end
 
   always @(negedge clkc) valid <= 1'b0;
@@ -151,6 +162,11 @@ module tb_cal_ctrl;
   always @(selp or seln or gndp or gndn)
     #0.001 if (selp && gndp || seln && gndn || selp && seln) fail("a body is both selected and grounded");
 
+  // READY and EN fall before the trim path moves, also on a restart
+  always @(short_in or selp or seln or gndp or gndn or code or half)
+    if (rst_n && (ready !== 1'b0 || en !== 1'b0))
+      fail($sformatf("trim path changed with READY %b and EN %b", ready, en));
+
   always @(posedge gclk) if (expect_stopped) late_edges++;
   always @(dut.valid_flag) if (expect_stopped) late_edges++;
   always @(posedge valid) valid_pulses++;
@@ -179,19 +195,27 @@ module tb_cal_ctrl;
     #(period / 3.0) cal = 1'b0;
   endtask
 
+  task automatic mark_start();
+    case_start_cycle = cycle;
+    case_start_votes = votes_taken;
+    dropped = 0;
+  endtask
+
   task automatic check_restarted();
+    #(period / 4.0);
     if (ready || en || !short_in || !gndp || !gndn || selp || seln || code != 6'd0 || half)
       fail($sformatf("restart state wrong: ready %b en %b short %b gnd %b%b sel %b%b code %0d half %b",
                      ready, en, short_in, gndp, gndn, selp, seln, code, half));
   endtask
 
-  // Wait for READY and check everything the finished calibration must show.
-  task automatic finish_case(input string name, input int start_cycle, input int start_votes,
-                             input int expected_votes, input bit check_time = 1'b1);
+  // Wait for READY and check everything the finished calibration must show. Every dropped
+  // decision costs one attempt on top of the counted votes.
+  task automatic finish_case(input string name, input int counted_votes, input bit check_time = 1'b1,
+                             input int forced_trim = -1);
     logic [6:0] wanted;
-    int elapsed, votes, lead;
-    wanted = expected_trim(offset_mv, lsb_mv);
-    lead = mode ? 2 : 4;
+    int elapsed, votes, cap;
+    wanted = forced_trim < 0 ? expected_trim(offset_mv, lsb_mv) : 7'(forced_trim);
+    cap = mode ? CAP_LOWNOISE : CAP_FAST;
 
     fork : wait_ready
       @(posedge ready);
@@ -202,8 +226,8 @@ module tb_cal_ctrl;
     join_any
     disable wait_ready;
 
-    elapsed = cycle - start_cycle;
-    votes = votes_taken - start_votes;
+    elapsed = cycle - case_start_cycle;
+    votes = votes_taken - case_start_votes;
     #0.01;
     if (ready) begin
       if (trim !== wanted) fail($sformatf("trim %b, expected %b", trim, wanted));
@@ -212,11 +236,14 @@ module tb_cal_ctrl;
       if (lp !== mode) fail("LP does not follow MODE");
       if (trim[6] ? !(selp && !gndp && !seln && gndn) : !(seln && !gndn && !selp && gndp))
         fail("body switches do not match TRIM[6]");
-      if (expected_votes >= 0 && votes != expected_votes)
-        fail($sformatf("%0d votes, expected %0d", votes, expected_votes));
+      if (counted_votes >= 0 && votes != counted_votes + dropped)
+        fail($sformatf("%0d votes with %0d dropped, expected %0d counted", votes, dropped, counted_votes));
+      if (votes > STEPS * cap) fail($sformatf("%0d votes, more than %0d caps of %0d", votes, STEPS, cap));
       // Every enabled cycle costs 16 clocks, the half step one more window
       if (check_time && (elapsed < 16 * (votes + 1) || elapsed > 16 * (votes + 1) + 8))
         fail($sformatf("%0d cycles for %0d votes", elapsed, votes));
+      if (check_time && elapsed > 16 * (STEPS * cap + 1) + 5)
+        fail($sformatf("%0d cycles, beyond the worst time to READY", elapsed));
       $display("  %s: trim %b after %0d votes, %0d cycles (%.3f us)", name, trim, votes, elapsed,
                elapsed * period / 1000.0);
 
@@ -241,28 +268,27 @@ module tb_cal_ctrl;
   endtask
 
   // One calibration started by a CAL edge on a stopped controller.
-  task automatic cal_case(input string name, input real offset, input int expected_votes);
-    int start_cycle, start_votes;
+  task automatic cal_case(input string name, input real offset, input int counted_votes,
+                          input int forced_trim = -1);
     offset_mv = offset;
-    start_cycle = cycle;
-    start_votes = votes_taken;
+    mark_start();
     pulse_cal();
     wait_cycles(3);
     check_restarted();
-    finish_case(name, start_cycle, start_votes, expected_votes);
+    finish_case(name, counted_votes, 1'b1, forced_trim);
   endtask
 
   // SEQUENCE
   real offsets[11] = '{7.3, -7.3, 0.0, 0.2, -0.2, 12.05, -25.3, 31.4, -31.4, 40.0, -40.0};
 
   initial begin : main
-    int start_cycle, start_votes, start_decisions;
+    int start_decisions;
 
     // Reset release starts the first calibration
     offset_mv = 3.1;
     #(period / 10.0) rst_n = 1'b0;
     #(3.3 * period) rst_n = 1'b1;
-    finish_case("reset_release_fast", 0, 0, 28);
+    finish_case("reset_release_fast", 28);
 
     // CAL after READY, fast mode
     foreach (offsets[i]) cal_case($sformatf("fast_offset_%.2f", offsets[i]), offsets[i], 28);
@@ -275,9 +301,15 @@ module tb_cal_ctrl;
 
     // VALID missing on some votes
     drop_every = 4;
-    dropped = 0;
-    cal_case("fast_valid_missing", 5.55, -1);
-    if (dropped == 0) $display("  no vote was dropped");
+    cal_case("fast_valid_missing", 5.55, 28);
+    drop_every = 0;
+
+    // Steps that end at their cap: a tie clears the bit, otherwise the sign of the lead decides
+    alternate = 1'b1;
+    cal_case("fast_alternating", 9.7, STEPS * CAP_FAST, 7'b1000000);
+    alternate = 1'b0;
+    drop_every = 1;
+    cal_case("fast_no_valid", 9.7, 0, 7'b1000000);
     drop_every = 0;
 
     // CAL in the middle of a calibration
@@ -285,35 +317,39 @@ module tb_cal_ctrl;
     pulse_cal();
     wait_cycles(300);
     offset_mv = 14.2;
-    start_cycle = cycle;
-    start_votes = votes_taken;
+    mark_start();
     pulse_cal();
     wait_cycles(3);
     check_restarted();
-    finish_case("cal_during_calibration", start_cycle, start_votes, 28);
+    finish_case("cal_during_calibration", 28);
 
     // MODE after READY: CLK slows first, then MODE rises
     period = LOWNOISE_PERIOD;
     wait_cycles(4);
     offset_mv = 6.8;
-    start_cycle = cycle;
-    start_votes = votes_taken;
+    mark_start();
     mode = 1'b1;
     wait_cycles(4);
     check_restarted();
-    finish_case("mode_to_lownoise", start_cycle, start_votes, 14);
+    finish_case("mode_to_lownoise", 14);
     foreach (offsets[i]) cal_case($sformatf("lownoise_offset_%.2f", offsets[i]), offsets[i], 14);
+
+    // Low-noise steps that end at their cap with a lead of one
+    alternate = 1'b1;
+    drop_every = CAP_LOWNOISE;
+    cal_case("lownoise_alternating_one_dropped", 9.7, STEPS * (CAP_LOWNOISE - 1), 7'b0111111);
+    alternate = 1'b0;
+    drop_every = 0;
 
     // Back to fast: CLK speeds up first, so the low-noise comparator stops deciding
     period = FAST_PERIOD;
     wait_cycles(4);
     offset_mv = -17.9;
-    start_cycle = cycle;
-    start_votes = votes_taken;
+    mark_start();
     mode = 1'b0;
     wait_cycles(4);
     check_restarted();
-    finish_case("mode_to_fast", start_cycle, start_votes, 28);
+    finish_case("mode_to_fast", 28);
 
     // MODE raised while CLK still runs at 200 MHz: the calibration waits until CLK slows
     offset_mv = 10.6;
@@ -324,14 +360,16 @@ module tb_cal_ctrl;
     if (ready || code != 6'd0 || !gndp || !gndn || decisions != start_decisions)
       fail("calibration moved on without decisions");
     #(FAST_PERIOD / 4.0) period = LOWNOISE_PERIOD;
-    finish_case("mode_before_clock_slows", cycle, votes_taken, -1, 1'b0);
+    mark_start();
+    finish_case("mode_before_clock_slows", -1, 1'b0);
 
     // The same with a low-noise comparator fast enough to decide at 200 MHz: its decisions
     // there must not count
     period = FAST_PERIOD;
     wait_cycles(4);
     mode = 1'b0;
-    finish_case("back_to_fast", cycle, votes_taken, -1, 1'b0);
+    mark_start();
+    finish_case("back_to_fast", -1, 1'b0);
     delay_lownoise = 1.8;
     offset_mv = -8.15;
     mode = 1'b1;
@@ -342,7 +380,8 @@ module tb_cal_ctrl;
     if (ready || dut.lead != 0 || code != 6'd0 || !gndp || !gndn)
       fail("low-noise votes counted at 200 MHz");
     #(FAST_PERIOD / 4.0) period = LOWNOISE_PERIOD;
-    finish_case("mode_before_clock_slows_quick_decisions", cycle, votes_taken, -1, 1'b0);
+    mark_start();
+    finish_case("mode_before_clock_slows_quick_decisions", -1, 1'b0);
     delay_lownoise = 6.0;
 
     // Reset during a calibration
@@ -355,10 +394,9 @@ module tb_cal_ctrl;
     if (trim !== 7'd0 || lp) fail("TRIM or LP not cleared by reset");
     wait_cycles(5);
     offset_mv = 2.6;
-    start_cycle = cycle;
-    start_votes = votes_taken;
+    mark_start();
     #(period / 3.0) rst_n = 1'b1;
-    finish_case("reset_during_calibration", start_cycle, start_votes, -1);
+    finish_case("reset_during_calibration", -1);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "cal_ctrl bench failed");

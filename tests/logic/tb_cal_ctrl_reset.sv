@@ -1,4 +1,4 @@
-// Reset test of cal_ctrl: no output may be unknown once reset has been applied.
+// Reset test of cal_ctrl: no output or flip-flop may be unknown once reset has been applied.
 `timescale 1ns / 1ps
 
 module tb_cal_ctrl_reset;
@@ -42,32 +42,67 @@ module tb_cal_ctrl_reset;
 
   wire [22:0] outputs = {clk_on, en, short_in, lp, code, half, selp, seln, gndp, gndn, ready, trim};
 
-  function automatic int unknown_bits();
+  function automatic int unknown_output_bits();
     int count = 0;
     foreach (outputs[i]) if ($isunknown(outputs[i])) count++;
     return count;
   endfunction
 
-  int unknown = 0;
+  // Every flip-flop of the controller, reached by name so that a missing reset shows even
+  // where no output depends on it yet
+  function automatic int unknown_register_count();
+    int count = 0;
+    count += int'($isunknown(dut.state));
+    count += int'($isunknown(dut.reset_sync));
+    count += int'($isunknown(dut.request));
+    count += int'($isunknown(dut.request_sync));
+    count += int'($isunknown(dut.request_ack));
+    count += int'($isunknown(dut.mode_sync));
+    count += int'($isunknown(dut.valid_flag));
+    count += int'($isunknown(dut.flag_copy));
+    count += int'($isunknown(dut.done));
+    count += int'($isunknown(dut.en_request));
+    count += int'($isunknown(dut.vote_pending));
+    count += int'($isunknown(dut.vote_slow));
+    count += int'($isunknown(dut.side));
+    count += int'($isunknown(dut.count));
+    count += int'($isunknown(dut.bit_index));
+    count += int'($isunknown(dut.lead));
+    count += int'($isunknown(dut.attempts));
+    return count;
+  endfunction
+
+  int unknown_outputs = 0, unknown_registers = 0;
+
+  task automatic check(input string when);
+    int outputs_now, registers_now;
+    outputs_now = unknown_output_bits();
+    registers_now = unknown_register_count();
+    if (outputs_now + registers_now != 0)
+      $display("  %s: %0d unknown output bits, %0d unknown registers", when, outputs_now, registers_now);
+    unknown_outputs += outputs_now;
+    unknown_registers += registers_now;
+  endtask
 
   initial begin
     // Held low from power-up
-    #(6 * PERIOD) unknown += unknown_bits();
+    #(6 * PERIOD) check("held low from power-up");
 
     // Released, then applied again in the middle of a calibration
     rst_n = 1'b1;
-    #(40 * PERIOD) unknown += unknown_bits();
+    #(40 * PERIOD) check("released");
     rst_n = 1'b0;
-    #1 unknown += unknown_bits();
-    #(10 * PERIOD) unknown += unknown_bits();
+    #1 check("applied during calibration");
+    #(10 * PERIOD) check("held low during calibration");
 
     // Released in low-noise mode
     mode = 1'b1;
     rst_n = 1'b1;
-    #(40 * PERIOD) unknown += unknown_bits();
+    #(40 * PERIOD) check("released in low-noise mode");
 
-    $display("unknown_outputs = %0d", unknown);
-    if (unknown != 0) $fatal(1, "unknown outputs after reset");
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unknown_registers = %0d", unknown_registers);
+    if (unknown_outputs + unknown_registers != 0) $fatal(1, "unknown state after reset");
     $finish;
   end
 
