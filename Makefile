@@ -4,6 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/piatrim.toml
+CORE_CONFIG := signoff/piatrim_core.toml
 MODE ?= fast
 SEED ?= 7
 CORNER ?= tt
@@ -53,14 +54,17 @@ rateshift: venv rtl
 datasheet: venv
 	$(PY) scripts/datasheet.py build/signoff/piatrim
 
-signoff: venv rtl
-	signoff run $(CONFIG)
+# both configurations; the second signs off the drawn core on its own
+signoff: venv rtl layout
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+# the open items are printed whatever the verdict
+test: pytest
+	status=0; $(MAKE) signoff || status=1; $(MAKE) pending; exit $$status
 
 clean:
 	rm -rf build $(VENV)

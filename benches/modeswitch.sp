@@ -2,6 +2,9 @@
 .param vdd=1.8 lownoise=0 vos=20m window_cycles=0
 .include $ROOT/benches/harness.spice
 
+* The low-noise half needs the low-noise tolerance, and the fast half is as accurate at it.
+.param reltol_fast=1e-4
+
 * TIMING
 * MODE rises in a low phase 30 cycles after the longest fast calibration at tt
 .param tfast=5n tslow=40n

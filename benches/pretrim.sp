@@ -2,6 +2,7 @@
 .param vdd=1.8 lownoise=0
 .include $ROOT/circuits/piatrim_core.spice
 .include $ROOT/circuits/piatrim_slice.spice
+.include $ROOT/benches/tolerance.spice
 
 .param tclk={lownoise > 0.5 ? 40n : 5n}
 .param tops={4*tclk}

@@ -10,6 +10,7 @@ set sizes {
   XMRP   pfet_01v8      0.5   0.15  1
   XMRN   pfet_01v8      0.5   0.15  1
   XMRT   pfet_01v8      0.42  0.15  1
+  XMLIM  nfet_01v8      0.42  0.15  1
   XMLI   nfet_01v8      0.42  0.15  1
   XMLIP  pfet_01v8      0.42  0.15  1
   XMSPN  nfet_01v8      0.5   0.15  1
@@ -18,7 +19,7 @@ set sizes {
   XMSNP  pfet_01v8      0.5   0.15  1
   XMCP   nfet_01v8      2     2     1
   XMCN   nfet_01v8      2     2     1
-  XMLT   pfet_01v8      1     0.15  1
+  XMLT   pfet_01v8      2     0.15  1
   XMPP   pfet_01v8      2     0.15  1
   XMPN   pfet_01v8      2     0.15  1
   XMNP   nfet_01v8      1     0.15  1
@@ -61,8 +62,8 @@ set comparator_rows {
     {group VDD {XMLIP {VDD LPB} LP}}
     {group VSS {XMLI {LPB VSS} LP} {XMTS {VSS FTAIL} LPB} {XMT2 {FTAIL TAIL} CLKC}}
     {space 0.6}
-    {group VSS {XMT1 {TAIL VSS} CLKC}}
-    {group VDD {XMRT {TAIL VDD} CLKC}}
+    {group VSS {XMT1 {VSS TAIL} CLKC} {XMLIM {TAIL TPRE} VDD}}
+    {group VDD {XMRT {TPRE VDD} CLKC}}
     {space flipped}
   }
 }
@@ -76,8 +77,8 @@ set comparator_channels {
   { {{ON OP} {DIP DIN} {CLKCB}}
     {{CAPP CAPN} {LP} {LPB} {CLKC} {GP GN}} }
   { {{DIP DIN} {CAPP CAPN} {BP BN} {VDD} {TAIL}}
-    {{FTAIL} {LPB} {VSS}} }
-  { {{CLKC} {LPB} {LP}} {} }
+    {{FTAIL TPRE} {LPB} {VSS}} }
+  { {{CLKC} {LPB} {LP VDD}} {} }
 }
 
 # Metal4 risers join the tracks of a net in several channels: {net device offset}. The latch

@@ -1,5 +1,4 @@
 # LAYOUT
-CORE_CONFIG := signoff/piatrim_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/comparator.gds build/layout/side_select.gds
 

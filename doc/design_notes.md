@@ -67,9 +67,14 @@ from schematic simulations named in each entry.
 - Failed: in the settling bench the kit's p-well to deep n-well diode on a 20 kOhm node held a steady
   current after a step (about 0.5 uA for the parasitic pw2dn model, 1 to 2 mV of error for pw2nd),
   which changed with the history of the node. reltol, abstol, chgtol and the time step changed nothing.
-- Cause: the diode models in ngspice 45, not the circuit.
-- Fix: the settling bench loads the body with the diode's capacitance at its bias (12 fF) instead of
-  the diode. The comparator keeps the pw2nd diodes, since calibration sees any static error they add.
+  The comparator also used pw2nd, which is the N+ to p-well junction, as its well diode.
+- Cause: the series resistance of the kit's pw2dn model (900e-12 Ohm m2, about 25 pOhm over 36 um2),
+  which ngspice turns into an internal node it cannot resolve. A scratch deck with the diode on
+  20 kOhm at 0.2 V showed 1.07 uA and a 21 mV error. The same model card with rs = 0 drew 1.6 pA and
+  settled exactly.
+- Fix: models/pwell_junction.spice holds the kit's pw2dn parameters, its corner terms included, with
+  rs = 0. Both p-wells use it with the drawn areas, one level above the drawn cells because Magic
+  extracts no well diode, and the settling bench now loads the body with the real core.
 
 ## Measure with three arguments
 - Failed: `.meas ... param='max(a, b, c)'` gave a syntax error, and the figure kept a stale value.
@@ -149,10 +154,14 @@ from schematic simulations named in each entry.
   string's resistance and the 0.45 pF hold capacitor, which do not settle within a 5 ns cycle. At
   full rate the trimmed body starts each evaluation about 5 mV higher than after 15 quiet cycles
   (two slices side by side, tt, ss_cold and ff_hot), about 0.8 mV at the input.
-- Fix: open. Candidates are a larger hold capacitance with the string current to settle it, the
-  same source impedance on both bodies, or smaller drain and source junctions on the pair. The 6 mV
-  at ss_cold is not explained by the body alone and needs a closer look at the decisions there,
-  which alternate over a band of 3 to 4 mV.
+- Fix: the grounded body returns to VSS through trim_return, a switched res_high_po chain with the
+  DAC's output resistance at the same code (within 0.7 kOhm at every code and corner) and a 0.11 pF
+  MIM for the tree's node capacitance. Both bodies now move alike. Full rate against one edge in 16,
+  code 48 on BP: the trimmed body rises 5.57 mV and the returned one 5.43 mV at ss_cold, a difference
+  of 0.15 mV (0.02 mV at the input), against 5.5 mV before (body_kick bench in sweeps/, tt -0.05 mV,
+  ff_hot -0.16 mV). A full copy of the DAC as the return path gave the same result but doubled the
+  CPU time of every slice, because the DAC is most of its devices. The 6 mV at ss_cold came from the
+  inverted second stage of the next entries, not from the body.
 
 ## False comparator memory at the default tolerance
 - Failed: slow ramps up and down over +-6 mV at 200 MHz (slice alone, bodies grounded, nominal
@@ -192,21 +201,56 @@ from schematic simulations named in each entry.
   between -0.1 and +1.1 mV before settling, and the sweep down changed over the same band, so the
   residual figure takes the far edge of a band about 1.2 mV wide. Fast-mode sweeps at tt change
   within 0.1 mV.
-- Cause: not found. The band is wider than the tolerance error seen in fast mode, so a memory in
-  the low-noise path (its capacitors and their switches) is the suspect.
-- Fix: open. It inflates every low-noise residual figure by up to half the band.
+- Cause: the simulator tolerance. The same ramp on the slice alone at tt wandered over +-0.8 mV at
+  reltol 3e-4 and tripped cleanly at 0.02 mV at 1e-4, at 3e-5 and with a 20 ps step cap. Four
+  low-noise pre-trim samples at tt read the same at 1e-4 and 3e-5 and moved by up to 1.5 mV at 3e-4.
+- Fix: benches/tolerance.spice sets reltol 1e-4 in low-noise runs and keeps 3e-4 in fast mode, where
+  the ramps tripped at the same point at both settings. The mode-change run uses 1e-4 throughout.
 
 ## Fast-mode offset at ss_cold does not follow the calibration
 - Failed: at ss_cold in fast mode some samples decide 1 over the whole +-10 mV search right after a
   calibration that ended on a mid-scale code (sample 1, code 41 on BN), and others land 4.8 to 5.8 mV
   off (earlier circuits). At tt the same bench lands within 1.5 mV.
-- Cause: not found. The calibration decides at one edge in 16 with the inputs shorted, the search at
-  every edge through the series gates, and the body kick of the earlier note explains under 1 mV.
-- Fix: open.
+- Cause: the second stage inverted at ss_cold, see the next entry. With a 5 ps step cap the
+  comparator alone decided N for +1 to +30 mV in operation, while with the inputs shorted to VCM
+  through one source it kept the normal polarity, so calibration and operation disagreed by the
+  whole trim range. The sign-off settings (a step of up to 1 ns) happened to give the normal
+  polarity in both.
+- Fix: an earlier latch tail (next entry).
 
 ## Power bench without a window
 - Failed: in the sign-off run of commit 9cc3ecf the power bench gave no figure. With nominal devices
   and no added offset the comparator sits exactly on its trip, the noiseless votes never build a
   lead, and READY had not risen after 6 us.
-- Cause: the bench, not the macro. Real noise breaks such a tie within a few votes.
-- Fix: the power bench adds 5 mV at the input pair, as the macro bench adds 20 mV.
+- Cause: a controller with no bound on the votes of a step. Real noise breaks such a tie within a
+  few votes, but nothing bounded the time to READY.
+- Fix: each step now ends after a bounded number of attempts (controller), and the power bench no
+  longer calibrates. After READY no controller flip-flop is clocked and its outputs are static, so
+  the bench holds those levels with sources and keeps the kit buffers that load the controller's
+  input pins. It runs in 21 s instead of 13 minutes.
+
+## Second stage inverted at ss_cold
+- Failed: in fast mode at ss_cold, a step cap of 5 ps or 1 ps or reltol 1e-5 gave the N decision for
+  inputs of +1, +3, +10 and +30 mV (nominal devices, bodies grounded, 1 kOhm sources), and P only at
+  +100 mV. At tt and ff_hot the polarity was normal.
+- Cause: CLKCB fell 0.1 ns after DIP and DIN had started to fall (L = 1 um in the clock driver's slow
+  stage). When the latch tail turned on, DIP and DIN were already passing below the release devices'
+  threshold, so little of their difference reached OP and ON, and the coupling of the faster-falling
+  node through its release device's gate-drain capacitance pulled its own output down more. At
+  1.98 V the tail came 23 ps after DIP's 90 % point and the polarity held.
+- Fix: the slow stage is L = 0.7 um, so CLKCB falls 48 ps ahead of DIP's 90 % point at ss_cold and
+  76 to 137 ps ahead at the other corners and crossings. The ss_cold ramps then trip at 0.05 mV both
+  with the inputs shorted and in operation, at a 5 ps cap and at the sign-off settings. It cost
+  2.5 uW at tt, which the tail precharge of the next entry more than returned.
+
+## Extracted core over the delay limit
+- Failed: the first layout of the core gave 2.18 ns at ss_cold (core_delay bench), against 2.0 ns,
+  where the schematic gave 1.47 ns.
+- Cause: extracted wiring of 5.6 fF on OP and ON, 7.3 fF on DIP and DIN and 9.9 fF on TAIL. With TAIL
+  precharged to VDD, the pair turned on only 0.57 ns after CLKC, and the latch then waited for DIP
+  and DIN to fall below the release threshold.
+- Fix: TAIL is precharged through a follower (XMLIM) that stops near VDD - Vt, 0.5 V above the
+  pair's cut-off at ss_cold, and the latch tail is 2 um wide. The extracted core gave 1.82 ns at
+  ss_cold in a scratch copy of the delay deck. The smaller tail swing also cut the power at tt by
+  2.2 uW and kicks the p-wells and gates less. The pair stays firmly off in reset, so the start of
+  every evaluation still does not depend on the reset time.
