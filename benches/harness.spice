@@ -16,10 +16,8 @@
 .param cycle_us={tclk/1u}
 
 * In fast mode the steps between edges may grow to a fifth of a period; a maximum step that
-* divides the period exactly collapses the time step at an edge. step_scale tightens it for the
-* convergence record.
-.param step_scale=1
-.param step_max={step_scale*(lownoise > 0.5 ? tclk/19.3 : tclk/4.83)}
+* divides the period exactly collapses the time step at an edge.
+.param step_max={lownoise > 0.5 ? tclk/19.3 : tclk/4.83}
 
 * TIME SINCE READY
 * counts 1 V a microsecond while READY is high; operating stimuli and the end of a run follow it,

@@ -13,7 +13,7 @@ vmode mode 0 {lownoise*vdd}
 bdiff vdiff 0 v = pwl(v(since), -1, -10m, {0.5*c}, -10m, {20.5*c}, 10m, {40.5*c}, -10m,
 + {41.5*c}, -2m, {81.5*c}, 2m, {121.5*c}, -2m, 1000, -2m)
 
-.tran {tclk/19.3} {tcal+123*tclk} 0 {step_max}
+.tran {tclk/19.3} {tcal+123*tclk} 0 {tolerance*step_max}
 .control
 set filetype=binary
 stop when v(left) > 0

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Each row below is a fault they showed with a concrete case, the fix taken into the design, and the
 test or run that covers it now. A second review of the plan added cases S1 to S5. R1 was found in
 the mode-change run, and its fix (the clock-rate detector) was reviewed by a reviewer who had only
-the requirements, the plan and the change, which added R2 and R3. The state column
-says what has been run; "open" rows stand in ``signoff/pending``.
+the requirements, the plan and the change, which added R2 and R3. A review of the first cut ran the
+landed circuits and added C1 to C11. The state column says what has been run; "open" rows stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,7 @@ says what has been run; "open" rows stand in ``signoff/pending``.
      - high
      - Tap set from the trim gain measured at the two binding crossings.
      - ``trim_range``; trim gain run recorded in the datasheet
-     - gain measured; range open
+     - met (sign-off run)
    * - 7
      - The settling rule was taken from the MSB step, but bit 4 landing on code 48 is slower.
      - medium
@@ -66,9 +67,10 @@ says what has been run; "open" rows stand in ``signoff/pending``.
    * - 8
      - Kickback charge into the held body, times the trim gain, was under-counted by a factor of 2.
      - medium
-     - Input finger width bounded by the hold capacitance and duty cycle.
-     - Calibration-to-operation run of finding 12; offset rows at full rate.
-     - open (5 mV on the body)
+     - Input finger width bounded by the hold capacitance and duty cycle; the grounded body returns
+       through the DAC's resistance (C3).
+     - Calibration-to-operation run of finding 12; body_kick bench; offset rows at full rate.
+     - fixed (C3)
    * - 9
      - MODE raised while CLK is still fast: low-noise decisions do not complete and a stale output is
        voted.
@@ -178,4 +180,91 @@ says what has been run; "open" rows stand in ``signoff/pending``.
      - low
      - No step is held any more. A short low phase voids only the vote that followed it.
      - RTL bench
+     - fixed
+   * - C1
+     - ss_cold, fast mode: sample 1 calibrates to code 41 on BN, then decides P over the whole
+       +-10 mV search. The comparator alone (nominal, bodies grounded, 5 ps step cap) decides N for
+       +1 to +30 mV in operation and keeps the normal polarity with the inputs shorted to VCM
+       through one source.
+     - high
+     - The latch tail now falls 48 ps ahead of DIP's 90 % point at ss_cold (clock driver slow stage
+       L = 0.7 um instead of 1 um), so the second stage regenerates the first stage's difference. The
+       tail precharge stops near VDD - Vt through a follower, which cuts the common-mode kick.
+     - Slow ramps at ss_cold trip at 0.05 mV in both input networks; ``residual_offset_fast`` and
+       ``residual_offset_lownoise`` at ss_cold
+     - fixed; sign-off run
+   * - C2
+     - Low-noise decisions do not follow a +-2 mV staircase at reltol 3e-4; XSPICE forces trtol 1.
+     - high
+     - reltol 1e-4 in low-noise runs (benches/tolerance.spice), 3e-4 in fast mode, where ramps trip
+       at the same point at 1e-4 and with a 10 ps cap.
+     - Ramps at tt in both modes; pre-trim samples at 3e-4, 1e-4 and 3e-5; offset record at the
+       sign-off settings and three times tighter (datasheet)
+     - ramps and pre-trim done; offset record started
+   * - C3
+     - ss_cold, code 48 with HALF on BP: BP sits 5.1 mV higher at full rate than at one edge in 16,
+       because it sits behind the string while the grounded body recovers through 0.3 kOhm.
+     - high
+     - trim_return gives the grounded body the DAC's output resistance and node capacitance at 0 V, so
+       the kick is common mode: 0.15 mV of difference at ss_cold, -0.05 at tt, -0.16 at ff_hot.
+     - body_kick bench (sweeps/); ``make rateshift``
+     - fixed; rateshift at three corners open
+   * - C4
+     - pw2nd (N+ to p-well) used as the well diode; the settling bench used a 12 fF stand-in.
+     - medium
+     - The kit's pw2dn parameters without their 25 pOhm series resistance, which ngspice cannot
+       resolve, at the drawn well areas, one level above the drawn cells. The settling bench runs the
+       real slice.
+     - ``trim_settling`` (0.118 LSB at ss_cold)
+     - fixed
+   * - C5
+     - An alternating comparator took 1,250 votes in 20,000 cycles and READY never rose.
+     - high
+     - At most 64 attempts a step in fast mode and 32 in low-noise mode, repeats included; the sign of
+       the lead decides at the cap. READY rises at most 7191 or 3607 cycles after the request.
+     - RTL bench cases ``fast_alternating``, ``fast_no_valid``, ``lownoise_alternating_one_dropped``;
+       the power bench no longer calibrates
+     - fixed
+   * - C6
+     - A restart after READY changes SHORT, the bodies and CODE while READY and EN are still high.
+     - medium
+     - The restart edge clears only READY and EN; the trim path follows one edge later in START.
+     - RTL bench monitor on every restart
+     - fixed
+   * - C7
+     - The valid bench passes a VALID stuck low, the delay bench ignores decisions that do not flip,
+       the offset measurement reads OUTP without VALID, and the delay, valid and noise decks leave out
+       the series gates and slice loads.
+     - medium
+     - Missing and wrong VALIDs counted (rows ``valid_missing``, ``valid_wrong``), every alternating
+       edge must flip, decisions need their VALID, and the decks bench input_short and the slice.
+     - pytest cases of each measurement; ``valid_*``, ``delay_fast``, ``noise_*``
+     - fixed
+   * - C8
+     - The timer node of the whole-macro benches had no DC path, so every run started from a
+       transient operating point.
+     - medium
+     - A 1 TOhm leak, 1e6 s time constant.
+     - Operating point in each whole-macro run.log
+     - fixed
+   * - C9
+     - The +-20 mV pre-trim ramp misses one of 20 fast samples and no sigma is reported.
+     - low
+     - A coarse ramp over +-60 mV, then a fine one over +-10 mV about the trip.
+     - ``pretrim_offset_sigma``, sample 14 at tt (-24.6 mV)
+     - fixed
+   * - C10
+     - The RTL bench passes a controller that counts stale OUTP; the reset test passes with
+       registers left unreset.
+     - medium
+     - Dropped attempts carry a wrong OUTP without VALID; the reset test checks every flip-flop.
+     - ``tb_cal_ctrl``, ``tb_cal_ctrl_reset``; seven mutations run on copies
+     - fixed
+   * - C11
+     - Documents disagree with the runs: trim range open in this table but met in the README, the CPU
+       row marked done over budget, trim gain and kick runs outside the repository, unused decks.
+     - low
+     - This table, the README and the datasheet follow the sign-off run; trim_gain and body_kick are
+       benches of sweeps/; unused decks and code removed.
+     - ``make rateshift``, ``signoff sim sweeps/sweeps.toml trim_gain``
      - fixed

@@ -48,12 +48,21 @@ def errors(decisions):
 
 
 def monotonic_runs(inputs):
-    """Index ranges (start, stop) of the runs over which the input keeps one direction."""
-    steps = np.sign(np.diff(inputs))
+    """Index ranges (start, stop) of the runs over which the input keeps one direction and step.
+
+    A run also ends where the step grows or shrinks more than fivefold, so a jump from the end of
+    one ramp to the start of the next is never read as part of either ramp, while a step left
+    wider by a few dropped decisions stays in its ramp.
+    """
+    diffs = np.diff(inputs)
+    steps = np.sign(diffs)
+    sizes = np.abs(diffs)
     runs = []
     start = 0
     for index in range(1, steps.size):
-        if steps[index] != steps[index - 1]:
+        turned = steps[index] != steps[index - 1]
+        resized = not 0.2 <= sizes[index] / max(sizes[index - 1], 1e-30) <= 5
+        if turned or resized:
             runs.append((start, index + 1))
             start = index
     runs.append((start, steps.size + 1))

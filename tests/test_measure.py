@@ -542,3 +542,26 @@ def test_pretrim_fails_when_the_ramp_misses_the_trip(tmp_path, monkeypatch):
     assert bench.main(["bench", "pretrim"]) == 1
     shutil.copy(CASES / "raw_garbled.bin", tmp_path / "bench.raw")
     assert bench.main(["bench", "pretrim"]) == 1
+
+
+def test_monotonic_runs_split_at_a_jump_between_ramps():
+    coarse_down = np.arange(9.0, -11.0, -1.0)
+    fine_up = np.arange(-2.0, 2.05, 0.1)
+    inputs = np.concatenate([coarse_down, fine_up])
+    runs = monotonic_runs(inputs)
+    assert [(inputs[a], inputs[b - 1]) for a, b in runs] == [
+        (9.0, -10.0), (-2.0, pytest.approx(2.0))]
+
+
+def test_trip_outside_the_fine_ramp_comes_from_the_coarse_ramps():
+    # every fine decision is high, so the fine ramp never crosses the trip at -2.5
+    coarse_up = np.arange(-10.0, 11.0, 1.0)
+    coarse_down = np.arange(9.0, -11.0, -1.0)
+    fine_up = np.arange(-2.0, 2.05, 0.1)
+    fine_down = np.arange(1.9, -2.05, -0.1)
+    inputs = np.concatenate([coarse_up, coarse_down, fine_up, fine_down]) * 1e-3
+    decisions = Decisions(edges=np.arange(inputs.size) * 5e-9, inputs=inputs,
+                          outp=inputs > -2.5e-3, valid=np.ones(inputs.size, dtype=bool))
+    found = bench.sweep_trips(decisions)
+    assert found["up"][0] == pytest.approx(-2.5e-3)
+    assert found["down"][0] == pytest.approx(-2.5e-3)

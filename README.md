@@ -3,7 +3,8 @@
 piatrim is a self-calibrating dynamic comparator macro in SKY130 (sky130A) for 10-bit SAR converters.
 A double-tail latch-type comparator (Schinkel) has its NMOS input pair in two isolated p-wells over one
 deep n-well. Its input offset is trimmed through the bodies of that pair: a 6-bit res_high_po
-resistor-string DAC drives the body of the weaker device while the other body is grounded, and a
+resistor-string DAC drives the body of the weaker device while the other body returns to ground
+through a path with the DAC's output resistance, and a
 controller in SystemVerilog finds the code by a polarity decision and a successive-approximation
 search. The comparator draws no static current, and the macro works from 1.62 to 1.98 V and -40 to
 125 C. A MODE pin selects a fast mode (200 MHz clock) or a low-noise mode (25 MHz clock, weaker
@@ -17,6 +18,7 @@ first-stage tail and extra integration capacitance).
                 |                   ^ EN       +--^--------^---+
                 |                   |             BP       BN
                 |                   |        [side_select + hold caps]<-- VTRIM --[trim_dac]
+                |                   |              ^          ^-- VRETURN --[trim_return]
                 |                   |              ^ SELP SELN GNDP GNDN             ^ CODE[5:0] HALF
                 +-------------------+----------[cal_ctrl]---------------------------+
                           ^ CLK RST_N CAL MODE, OUTP VALID      v READY, TRIM[6:0]
@@ -29,15 +31,25 @@ After RST_N, a CAL rising edge or a change of MODE, the inputs are shorted to VC
 grounded. A run of votes decides which side is weaker, and that side's body is connected to the DAC.
 Each of the six bits is then set and decided by votes, one comparator edge in 16 so the trim node can
 settle for 15 cycles, and a step ends when one side leads by L votes (L = 4 in fast mode and 2 in
-low-noise mode). After the search the ladder is raised by half a step (HALF), so the quantisation error
+low-noise mode) or after 64 attempts in fast mode and 32 in low-noise mode, repeated votes included.
+A step that reaches its cap is decided by the sign of the lead, and a tie trims BP in the polarity
+step and clears the bit in a search step. After the search the ladder is raised by half a step (HALF), so the quantisation error
 is about half a step either way, and READY rises after one more settling window. The trimmed body stays
-on the DAC, and the other body on VSS, until the next calibration. No flip-flop of the controller is
-clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronously.
+on the DAC, and the other body on the return path, until the next calibration. No flip-flop of the
+controller is clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronously.
+On a restart READY and EN fall first, and the inputs are shorted and the bodies returned one clock
+edge later.
+
+The return path (trim_return) is a switched res_high_po chain with the DAC's output resistance at
+the same code and about its node capacitance, at 0 V. The input pair kicks junction charge into both
+p-wells at every evaluation, and with equal impedance behind them both bodies move alike, so the
+offset found at one edge in 16 holds at the full rate.
 
 A small clock-rate detector (rate_detect) on the controller's gated clock times the low phase before
 each enabled edge of a calibration, and flags it when it lasts longer than 5.7 to 10.2 ns (tt, ss_cold,
 ff_hot and the two crossings). In low-noise mode a decision after a shorter low phase is taken again,
-as one without VALID is, so a MODE raised before CLK slows only delays the calibration. The detector
+as one without VALID is, and counts against the step's cap, so MODE may lead the slowing of CLK by
+about 480 cycles at most. The detector
 reads the low phase only, so the 50 % duty of the pin table is what keeps the high phase long too.
 Between votes and after READY it does not switch.
 
@@ -49,13 +61,13 @@ Between votes and after READY it does not switch.
 | INP, INN | analog in | comparator inputs, common mode at VCM |
 | VCM | analog in | common-mode level used during calibration, nominally VDD/2 |
 | CLK | in | 200 MHz (fast) or 25 MHz (low-noise), 50 % duty; the comparator evaluates while CLK is high |
-| MODE | in | 0 fast, 1 low-noise, asynchronous; CLK must run at the low-noise rate (50 % duty, low phase at least 12 ns) before MODE rises, and a low-noise calibration waits until the controller's clock shows long low phases |
+| MODE | in | 0 fast, 1 low-noise, asynchronous; CLK must run at the low-noise rate (50 % duty, low phase at least 12 ns) before MODE rises, or within about 480 cycles after it |
 | RST_N | in | asynchronous reset, held low for at least three CLK periods; calibration starts when it is released |
 | CAL | in | a rising edge restarts calibration, also after READY |
 | OUTP, OUTN | out | latched decision, held until the next decision |
 | VALID | out | high from the settled decision until the comparator resets; it rises after OUTP and OUTN show the new decision |
-| READY | out | high once calibration has finished |
-| TRIM[6:0] | out | side (TRIM[6] = 1 when BP is trimmed) and code found by the last calibration |
+| READY | out | high once calibration has finished, at most 7191 CLK cycles (fast) or 3607 (low-noise) after a CAL edge, a change of MODE or the release of RST_N |
+| TRIM[6:0] | out | side (TRIM[6] = 1 when BP is trimmed) and code found by the last calibration, valid while READY is high |
 
 ## Results
 
@@ -93,7 +105,11 @@ settling and calibration-to-operation runs with their commands.
 | `make sim MODE=fast` (or `MODE=lownoise`) | the whole macro at tt with 20 mV added: calibrates, then 100 alternating +-2 mV decisions; prints the trim found, the time to READY and the decision errors |
 | `make corners MODE=lownoise` | the same at tt, ss_cold and ff_hot |
 | `make mc SEED=7` | the residual offset over 30 mismatch samples of a fixed seed |
-| `make test` | sets up the Python environment, runs pytest, builds the RTL, runs `signoff run signoff/piatrim.toml` whole, and prints `signoff/pending` |
+| `make layout drc lvs pex` | draws the core (comparator and side_select) from layout/core.tcl with Magic and the kit's device generators, checks it with Magic's and KLayout's rules and netgen, and writes the extracted netlists into build/extracted/ |
+| `make rateshift MODE=fast` | offset of one trim code under calibration and under operating conditions at tt, ss_cold and ff_hot, two mismatch samples each (sweeps/sweeps.toml) |
+| `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges |
+| `make trimgain` | trim gain of the pair at the two binding crossings in both modes |
+| `make test` | sets up the Python environment, runs pytest, builds the RTL and the layout, runs `signoff run` whole on both configurations, and prints `signoff/pending` |
 
 `make test` is the project's test command, and CI (`.ci/run`) installs what it uses and calls it.
 
@@ -102,7 +118,9 @@ settling and calibration-to-operation runs with their commands.
 The project needs the sign-off tool `signoff`, which is installed on the build machines and is not
 part of this repository. `signoff run signoff/piatrim.toml` runs every bench at the corners and
 mismatch samples of the specification's rows (copied unchanged into `signoff/piatrim.limits.toml`)
-and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+with the drawn core extracted, and ends with one verdict line. `signoff run
+signoff/piatrim_core.toml` checks the drawn core alone (DRC, LVS, its delay row and the layout
+fault), with its rows in `signoff/piatrim_core.limits.toml`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`, which lists every unmet row with its figure and reason and
 every part of the specification not built yet.
 
@@ -130,12 +148,15 @@ stop as soon as their window after READY is done.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE: comparator, clock_driver, sr_latch, trim_dac, side_select, input_short, rate_detect, the levels piatrim_core, piatrim_slice and piatrim, and the controller's co-simulation wrapper |
+| circuits/ | one block a file, hand-written SPICE: comparator, clock_driver, sr_latch, trim_dac, trim_return, side_select, input_short, rate_detect, the levels piatrim_core, piatrim_slice and piatrim, and the controller's co-simulation wrapper |
+| models/ | the p-well to deep n-well junction, the kit's parameters without the series resistance that ngspice cannot resolve |
+| layout/ | the Magic Tcl script of the core and the script of its plot |
 | rtl/ | cal_ctrl.sv, the calibration controller |
-| benches/ | ngspice decks, one a bench, and the harness shared by the whole-macro benches |
+| benches/ | ngspice decks, one a bench, the harness shared by the whole-macro benches and the simulator tolerance by mode |
+| sweeps/ | the configuration of the runs too long for CI and of the crossings, started by make targets |
 | measure/ | Python measurements: raw files, decisions, delay, offset by input search, energy, noise |
 | tests/ | pytest tests with their inputs in tests/cases/, the controller's Icarus benches in tests/logic/, planted faults in tests/faults/ and tests/logic/ |
-| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| signoff/ | the two sign-off configurations, their locked rows and the pending list |
 | doc/ | design review table, design notes and the datasheet |
 
 The Python packages (numpy, matplotlib, pytest) come from PyPI into `.venv`; scipy and cocotb join them with the model and its bench.

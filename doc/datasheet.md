@@ -2,30 +2,54 @@
 
 piatrim is a self-calibrating dynamic comparator for 10-bit SAR converters in SKY130. Its input
 offset is trimmed through the bodies of the input pair, which sit in two isolated p-wells over one
-deep n-well. All figures here come from schematic simulations with junction areas and estimated
-wire loads; no layout is drawn yet. Each figure names the run that made it. The tables of the last
-whole sign-off run are in the generated file datasheet_figures.md beside this one, and its plots
-are in plots/.
+deep n-well. The core (comparator, side-select switches and hold capacitors) is drawn, and every
+bench of the sign-off simulates its extracted netlist; the other blocks are schematics with
+junction areas and estimated wire loads. Each figure names the run that made it. The tables of the
+last whole sign-off run are in the generated file datasheet_figures.md beside this one, and its
+plots are in plots/.
 
 ## Main sizes
 
 | Block | Device | Size | Reason |
 |---|---|---|---|
-| comparator | input pair | nfet_01v8_lvt, 2 fingers of 3/0.5 um a side, each side in its own 36 um2 p-well | overdrive at VCM = 0.81 V cold, trim gain, kickback into the hold node |
+| comparator | input pair | nfet_01v8_lvt, 2 fingers of 3/0.5 um a side, each side in its own 6.0 x 4.8 um p-well | overdrive at VCM = 0.81 V cold, trim gain, kickback into the hold node |
 | comparator | first-stage tails | 0.5/0.5 um (both modes) and 0.42/0.5 um (fast only) | long tails set the current and the integration window |
+| comparator | tail precharge | 0.42/0.15 um PMOS switch and 0.42/0.15 um NMOS follower | TAIL stops near VDD - Vt, 0.5 V above the pair's cut-off at ss_cold |
+| comparator | latch tail | pfet 2/0.15 um | regenerates in time at ss_cold against the extracted latch loads |
 | comparator | low-noise capacitors | nfet gate, 2/2 um a side, switched onto DIP and DIN by 0.5 um gates | longer integration in low-noise mode |
-| clock_driver | CLKCB delay | one 0.42/1 um pull-up | the latch tail turns on after DIP and DIN have dropped |
+| clock_driver | CLKCB delay | one 0.42/0.7 um pull-up | the latch tail is on 48 ps before DIP starts to fall at ss_cold |
 | trim_dac | string | 64 units of res_high_po 2.85/1.9 um (about 360 Ohm), half unit shorted by a 40 um switch until HALF | 11 uA at tt, settling at code 48 |
 | trim_dac | upper divider | 8 segments of 0.35/16.8 um | tap at 0.135 to 0.144 VDD |
+| trim_return | binary segments | res_high_po, each bit's step of the DAC's output resistance, bypassed by 4 um switches | the grounded body sees the DAC's resistance at the same code, at 0 V |
 | side_select | hold capacitors | cap_mim_m3_1, 15 x 15 um (0.45 pF) | a quarter step in 75 ns at ss_cold |
 | input_short | gates | nfet_01v8_lvt 4/0.15 um with pfet_01v8_lvt 8/0.35 um | 2.82 kOhm at ss_cold |
+
+## Layout
+
+layout/core.tcl draws comparator and side_select with Magic and the kit's device generators
+(`make layout drc lvs pex`). The two p-wells sit in one deep n-well, split by an n-well stripe, with
+the deep n-well's ring tied to VDD. Each input device has a dummy beside each end whose terminals
+are all on its body. The rows are mirrored about the symmetry axis, and the hold capacitors stand
+side by side above the body switches.
+
+![core layout](plots/core_layout.png)
+
+| Cell | Size (um) | Area (um2) | Extracted wiring |
+|---|---|---|---|
+| comparator | 35.2 x 35.9 | 1266 | TAIL 8.8 fF, DIP and DIN 7.3 fF, OP and ON 5.6 fF, CLKC 9.2 fF |
+| side_select | 36.7 x 29.9 | 1099 | 60 fF in all |
+
+The p-wells are 28.6 um2 (21.5 um of perimeter) each and the deep n-well 104.1 um2 (44.1 um), which
+are the areas of the well junctions in piatrim_core. DRC is clean in Magic's full rules and in the
+kit's KLayout deck, and netgen matches both cells (`signoff run signoff/piatrim_core.toml`).
 
 ## Trim gain and DAC tap
 
 The trim gain is the shift of the input offset per volt on one body, from an input search with
-that body at 0, 0.15 and 0.3 V and the other at 0 (benches/trim_gain.sp, run by
-`signoff sim <scratch configuration> trim_gain --corner C --at lownoise=N` with the crossings as
-extra corners).
+that body at 0, 0.15 and 0.3 V and the other at 0 (benches/trim_gain.sp). These figures come from
+a run on the circuits before the changes of the first-cut review (tail precharge, latch timing);
+`make trimgain` runs the bench at the two crossings in both modes and has not been run on the
+present circuits.
 
 | Crossing | Mode | Trim gain |
 |---|---|---|
@@ -40,46 +64,62 @@ about 0.36 mV of quantisation error either way.
 
 ## Settling of the trim node
 
-benches/settle.sp steps the trim DAC through the codes of two searches at ss_cold, with 75 ns
-(15 cycles at 200 MHz) from each code change to the vote, and prints the error of the body at each
-vote against a copy of the DAC that has settled (`signoff sim signoff/piatrim.toml settle --corner
-ss_cold`). The worst step is bit 4 landing on code 48.
+benches/settle.sp runs the slice with the real core (well junctions, string, return path) at
+ss_cold, steps the trim DAC through the codes of two searches with 75 ns (15 cycles at 200 MHz)
+from each code change to the vote, and clocks the comparator at each vote. It prints the error of
+the body at each vote against the settled value (`signoff sim signoff/piatrim.toml settle --corner
+ss_cold`). The worst step is bit 4 landing on code 48, at 0.118 LSB against the quarter step
+allowed. A 200 MHz clock at every edge gave 0.1183 LSB at twice the CPU time.
 
-| Step | 1 (MSB) | 2 (bit 4 to 48) | 3 | 4 | 5 | 6 | 7 (HALF) |
-|---|---|---|---|---|---|---|---|
-| error, search to 47 (LSB) | -0.046 | -0.099 | +0.035 | -0.024 | -0.010 | -0.008 | -0.005 |
-| error, search to 63 (LSB) | -0.046 | -0.099 | -0.073 | -0.057 | -0.029 | -0.017 | -0.010 |
+## Body kick
+
+The input pair kicks junction charge into both p-wells at every evaluation. benches/body_kick.sp
+(sweeps/) runs two slices side by side with the inputs shorted and BP on code 48 with HALF, one
+clocked once in 16 cycles as in a vote and one at every edge as in operation, and reads both bodies
+before an enabled edge (`signoff sim sweeps/sweeps.toml body_kick --corner ss_cold,tt,ff_hot`).
+
+| Corner | Trimmed body, full rate less 1 in 16 (mV) | Returned body (mV) | Difference (mV) |
+|---|---|---|---|
+| ss_cold | 5.57 | 5.43 | 0.15 |
+| tt | 6.00 | 6.05 | -0.05 |
+| ff_hot | 6.40 | 6.56 | -0.16 |
+
+These come from the run of the return path with the comparator's earlier tail precharge to VDD.
+Before the return path the grounded body did not move and the difference was the whole 5.5 mV,
+about 0.9 mV at the input. Through the trim gain of 0.16 the difference is now under 0.03 mV.
 
 ## Calibration against operation
 
-The calibration votes with the inputs shorted and the comparator clocked once in 16 cycles, and the
-converter uses it with the pins driven and every cycle clocked. benches/rateshift.sp measures the
-offset of one trim code (BN at code 32 with HALF) both ways (`make rateshift CORNER=tt`, which runs
-`signoff sim sweeps/sweeps.toml rateshift --corner tt --samples 4`). These runs were made while the
-decision path was being resized for power, on an earlier version of the deck that split the test
-input across INP and INN; they are to be run again on the present circuits.
+The calibration votes with the inputs shorted to VCM and the comparator clocked once in 16 cycles,
+and the converter uses it with the pins driven and every cycle clocked. benches/rateshift.sp
+measures the offset of one trim code both ways (`make rateshift MODE=fast`).
 
-| Corner | Run | Calibration (mV) | Operation (mV) | Shift (mV) |
-|---|---|---|---|---|
-| tt | nominal | 18.25 | 19.83 | +1.58 |
-| tt | sample 1 | 26.68 | 28.15 | +1.48 |
-| tt | sample 2 | 20.18 | 20.58 | +0.40 |
-| tt | sample 3 | 12.08 | 11.13 | -0.95 |
-| tt | sample 4 | 17.28 | 17.85 | +0.58 |
-| ss_cold | nominal (wider windows) | 18.25 | 24.88 | +6.63 |
-| ss_cold | sample 3 | 30.95 | 36.99 | +6.04 |
+On the nominal devices with the extracted core at ss_cold, slow ramps with the bodies on the return
+path trip at 0.30 mV both at one edge in 16 with the inputs shorted and at every edge through the
+pins (scratch ramps of the slice, 0.2 mV a vote). The sign-off run's fast-mode offset samples at
+ss_cold still land 2.6 to 9.4 mV off after calibration (README), while tt and ff_hot land within
+1.4 mV. The shift needs mismatch, so the suspect is the mismatch of the series and shorting input
+gates (about 2.8 kOhm each at ss_cold) against the common-mode kick of the gates at each evaluation:
+calibration sees the shorting gates and operation the series gates. This is open.
 
-At ss_cold two of the sample runs gave no figure (decisions alternating over a band wider than the
-fine ramp), and one stopped because the two trips were more than 6 mV apart. The budget for the
-whole shift is 0.2 mV, so this is the largest open item of the design.
+## Simulator tolerance
 
-A separate run with two slices side by side, one clocked once in 16 cycles and one every cycle,
-both with shorted inputs and BN at code 32 with HALF (build-only scratch deck), shows the trimmed
-body 5.2 mV higher at the start of each evaluation at full rate at tt, 4.9 mV at ss_cold and
-5.8 mV at ff_hot. The difference stays when the p-well diodes are replaced by capacitors, and the
-grounded body does not move. It is the junction charge of the input pair, which the string's
-resistance and the 0.45 pF hold capacitor do not absorb within a 5 ns cycle. Through the trim gain
-it is about 0.8 mV at the input, which accounts for the tt shift but not the 6 mV at ss_cold.
+ngspice's XSPICE devices force trtol to 1 in every deck with the controller. The sign-off runs
+fast-mode benches at reltol 3e-4 and low-noise benches at 1e-4 (benches/tolerance.spice).
+
+| Case | Sign-off setting | Tighter settings | Result |
+|---|---|---|---|
+| slice ramp, fast, tt, 0.05 mV a cycle | 3e-4, step up to 1.035 ns | 1e-4; 1e-4 with a 10 ps step | trip at 0.02 mV in all three |
+| slice ramp, fast, ss_cold | 3e-4, 1.035 ns | 1e-4 | trip at 0.02 mV in both |
+| slice ramp, low-noise, tt | 1e-4, 2.07 ns | 3e-5; 3e-4 with a 20 ps step | trip at 0.02 mV in all three; at 3e-4 and 2.07 ns decisions wander over +-0.8 mV |
+| pre-trim offset, low-noise, tt, 4 samples | 1e-4 | 3e-5 | -5.1, 7.9, -11.1 and -1.1 mV at both (3e-4 gave -3.6, 6.4, -10.6 and -1.1) |
+
+The slice ramps were scratch decks of the slice with its input gates and flip-flop loads, outside
+the repository, on the schematic comparator before its tail precharge got the follower. The
+pre-trim runs used the pretrim bench on the present schematics with the [spice] reltol changed. The record
+of the whole macro, the residual offset of the nominal devices with 7 mV added at tt and ss_cold in
+both modes at the sign-off settings and at every setting three times tighter, is `make
+convergence`. Its run had not finished when this was written.
 
 ## Clock-rate detector
 
@@ -100,3 +140,10 @@ rising edge that reads it, and the lowest SLOWB at 200 MHz (`signoff sim signoff
 The delay sits between the 2.5 ns low phase of the fast clock and the 20 ns of the low-noise clock
 with a factor of at least 2 each way, and the pin table asks for a low phase of at least 12 ns in
 low-noise mode.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block (delay, valid, dac, settle, switch_res,
+rate, body_kick) at ss, -40 C, 1.98 V; ff, 125 C, 1.62 V; and the passives against the transistors
+(ss with res and cap low, ff with res and cap high). Only the trim gain and rate benches have been
+run at crossings so far, on earlier circuits.

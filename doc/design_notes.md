@@ -254,3 +254,47 @@ from schematic simulations named in each entry.
   ss_cold in a scratch copy of the delay deck. The smaller tail swing also cut the power at tt by
   2.2 uW and kicks the p-wells and gates less. The pair stays firmly off in reset, so the start of
   every evaluation still does not depend on the reset time.
+
+## Calibration without a bound
+- Failed: in the RTL bench a comparator whose decisions alternate, or one that never raises VALID,
+  kept the controller voting for 20,000 cycles and READY never rose.
+- Cause: a step ended only on a lead of L votes, and a repeated vote had no limit.
+- Fix: every enabled edge of a step counts as an attempt, repeats included, and a step ends after
+  64 attempts in fast mode and 32 in low-noise mode on the sign of the lead. A tie trims BP in the
+  polarity step and clears the bit in a search step. At the trip a step takes L squared votes on
+  average, so a random walk reaches the cap in 0.8 % (fast) and 1.5e-5 (low-noise) of the steps.
+  READY rises at most 16 (7 A + 1) + 5 cycles after the request (7191 fast, 3607 low-noise).
+- Votes voided by a short low phase count too, so MODE may lead the slowing of CLK by about 480
+  cycles at most. Beyond that the polarity step ends on a tie.
+
+## Restart moved the trim path under READY
+- Failed: a CAL edge or a MODE change after READY closed SHORT, grounded the bodies and cleared CODE
+  on a rising edge while EN and READY were still high (every restart of an extra RTL bench).
+- Cause: the restart edge reset the whole state at once, and READY and EN follow on falling edges.
+- Fix: the restart edge clears only the flip-flops behind READY and EN, and the trim path, LP, the
+  lead and the attempt count are cleared one rising edge later in START, which also restarts the
+  16-cycle count.
+
+## Noise read double with the series gates
+- Failed: once the noise deck had the series input gates in the path, the fast-mode estimate at tt
+  went from 0.78 to 1.56 mV.
+- Cause: the estimate divided the drain noise by the input-to-drain gain at each frequency, which
+  the gates' RC rolls off above a few GHz.
+- Fix: the drain-current spectrum is integrated and referred through the low-frequency gm.
+
+## Pre-trim ramp too narrow
+- Failed: fast sample 14 at tt (-24.6 mV) gave no figure with the +-20 mV ramp.
+- Fix: a coarse ramp up over +-60 mV at 3 mV a cycle takes the trip after the last low decision,
+  then a fine ramp up and down over +-10 mV about it at 1 mV a cycle.
+
+## Layout of the core
+- The two p-wells sit in one deep n-well, separated by an n-well stripe, and the deep n-well's
+  n-well ring is tied to VDD. The p-wells are 6.0 x 4.8 um and the deep n-well 15.2 x 6.85 um, and
+  the well junctions of piatrim_core use those areas.
+- Each input device is one two-finger device with a separate dummy beside each end, all of whose
+  terminals are on the body. Dummies that shared the end strips added their junction to TAIL,
+  because Magic gives a device whose source and drain share a node that node's whole junction area.
+- XMLT is one 2 um finger. Two 1 um fingers at L = 0.15 um got gate contacts on alternating sides
+  from the kit's generator, which shorted CLKCB to VDD in LVS.
+- The layout fault of the sign-off leaves out the n-well stripe, which merges the two p-wells, and
+  LVS reports BP and BN shorted.
