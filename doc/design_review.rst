@@ -200,13 +200,14 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
        at the same point at 1e-4 and with a 10 ps cap.
      - Ramps at tt in both modes; pre-trim samples at 3e-4, 1e-4 and 3e-5; offset record at the
        sign-off settings and three times tighter (datasheet)
-     - ramps and pre-trim done; offset record started
+     - ramps and pre-trim done; offset record done at tt fast (0.155 mV both ways), rest open
    * - C3
      - ss_cold, code 48 with HALF on BP: BP sits 5.1 mV higher at full rate than at one edge in 16,
        because it sits behind the string while the grounded body recovers through 0.3 kOhm.
      - high
      - trim_return gives the grounded body the DAC's output resistance and node capacitance at 0 V, so
-       the kick is common mode: 0.15 mV of difference at ss_cold, -0.05 at tt, -0.16 at ff_hot.
+       the kick is common mode: 0.30 mV of difference at ss_cold, 0.00 at tt, -0.20 at ff_hot
+       (extracted core).
      - body_kick bench (sweeps/); ``make rateshift``
      - fixed; rateshift at three corners open
    * - C4
@@ -215,7 +216,7 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
      - The kit's pw2dn parameters without their 25 pOhm series resistance, which ngspice cannot
        resolve, at the drawn well areas, one level above the drawn cells. The settling bench runs the
        real slice.
-     - ``trim_settling`` (0.118 LSB at ss_cold)
+     - ``trim_settling`` (0.135 LSB at ss_cold, extracted core)
      - fixed
    * - C5
      - An alternating comparator took 1,250 votes in 20,000 cycles and READY never rose.

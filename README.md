@@ -71,32 +71,37 @@ Between votes and after READY it does not switch.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) with junction areas and
-estimated wire loads, and noise figures are estimates from .noise. "Sign-off run" is the whole
-`signoff run signoff/piatrim.toml` of commit 9cc3ecf (reltol 3e-4, 58 minutes on this 8-thread
-machine). Its power run gave no figure, because a nominal comparator with no added offset never
-ended its noiseless calibration, so the power bench now adds 5 mV and was run alone at tt. Rows not
-met stand in `signoff/pending` with their figures.
+The core (comparator, side-select switches and hold capacitors) is drawn, and every bench of the
+sign-off simulates its extracted netlist; the other blocks are schematics with junction areas and
+estimated wire loads. Noise figures are estimates from .noise. "Sign-off run" is the whole `signoff
+run signoff/piatrim.toml` of commit 09260d8 on this 8-thread machine. Its offset figures are
+re-read from the run's raw files with the ramps split at the jumps between them (commit dd25e24),
+which changed only the samples whose trip lay outside the fine ramp. Rows not met stand in
+`signoff/pending` with their figures.
 
-| Row | Limit | Figure | Source run | State |
-|---|---|---|---|---|
-| Residual offset after trim, fast, 6 samples a corner | 1.5 mV | tt at most 1.46, ff_hot at most 0.55; ss_cold 1.44, 2.58, 6.28 and 6.42, and two samples beyond the +-10 mV search | sign-off run | open |
-| Residual offset after trim, low-noise | 1.5 mV | tt at most 0.95, ff_hot at most 1.05; ss_cold up to 6.03, four of six over | sign-off run | open |
-| Trim range, +-30 mV added | 1.5 mV | at most 1.25 (ss_cold, low-noise, -30 mV) over all 12 runs | sign-off run | met |
-| Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.68 ns at ss_cold | sign-off run | met |
-| Low-noise noise (estimate) | 0.4 mV rms | 0.26 tt, 0.24 ss_cold, 0.32 ff_hot | sign-off run | met |
-| Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.66 tt, 0.48 ss_cold, 0.86 ff_hot | sign-off run | met |
-| Power, fast, 200 MHz, tt | 100 uW | 95.6 uW | power bench at tt with 5 mV added (`signoff sim signoff/piatrim.toml power --corner tt`, run alone after the sign-off run) | met |
-| Whole macro, mode change at tt (MODE rises 1 us before CLK slows) | 0 errors | 0 of 383 | sign-off run | met |
-| Whole macro, 20 mV added, each mode | 0 errors | 0 at tt, ss_cold and ff_hot in both modes | sign-off run | met |
-| Trim gain at the binding crossings | | 0.157 (ff, 125 C, 1.62 V, low-noise), 0.162 (ss, -40 C, 1.98 V, fast) | trim_gain bench | recorded |
-| Input gate resistance at VCM, ss_cold | 3 kOhm | 2.82 kOhm | sign-off run | met |
-| Trim node settling, worst vote | 0.25 LSB | 0.10 LSB at ss_cold | sign-off run | met |
-| Clock-rate detector delay | 4 to 14 ns | 5.73 ff_hot to 10.23 ss_cold | sign-off run | met |
+| Row | Limit | Figure | View | Source run | State |
+|---|---|---|---|---|---|
+| Residual offset after trim, fast, 6 samples a corner | 1.5 mV | tt at most 1.36, ff_hot at most 1.15; ss_cold 3.42, 9.54, 7.43, 6.58, 2.57 and 0.94 | extracted core | sign-off run | open |
+| Residual offset after trim, low-noise | 1.5 mV | tt at most 0.55, ff_hot at most 0.55; ss_cold 0.75, 2.51, 2.51, 1.99, 0.95 and 0.05 | extracted core | sign-off run | open |
+| Trim range, +-30 mV added | 1.5 mV | at most 0.55 (ff_hot, fast, -30 mV) over all 12 runs | extracted core | sign-off run | met |
+| Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.83 ss_cold, 1.12 tt, 0.90 ff_hot | extracted core | sign-off run | met |
+| Low-noise noise (estimate) | 0.4 mV rms | 0.25 tt, 0.24 ss_cold, 0.29 ff_hot | extracted core | sign-off run | met |
+| Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.50 tt, 0.40 ss_cold, 0.64 ff_hot | extracted core | sign-off run | met |
+| Power, fast, 200 MHz, tt | 100 uW | 132.4 uW (91.3 uW on the schematic, which has no wiring in the comparator) | extracted core | sign-off run; `signoff sim signoff/piatrim.toml power --corner tt --schematic` | open |
+| Whole macro, mode change at tt (MODE rises 1 us before CLK slows) | 0 errors | 0 of 382 | extracted core | sign-off run | met |
+| Whole macro, 20 mV added, each mode | 0 errors | 0 of 101 at tt, ss_cold and ff_hot in both modes | extracted core | sign-off run | met |
+| Pre-trim offset sigma, 20 samples at tt (reported) | | 12.7 mV fast, 12.5 mV low-noise | extracted core | sign-off run | reported |
+| VALID after the decision, missing or wrong, +-1 mV about the trip | 0 | 0 at every corner | extracted core | sign-off run | met |
+| Trim node settling, worst vote | 0.25 LSB | 0.135 LSB at ss_cold | extracted core | sign-off run | met |
+| Input gate resistance at VCM, ss_cold | 3 kOhm | 2.82 kOhm | schematic | sign-off run | met |
+| Top of the trim DAC | 0.3 V | 0.268 V at ff_hot | schematic | sign-off run | met |
+| Clock-rate detector delay | 4 to 14 ns | 5.73 ff_hot to 10.23 ss_cold | schematic | sign-off run | met |
+| Extracted core delay, its own configuration | 2.0 ns | 1.85 ss_cold, 1.13 tt, 0.91 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | `signoff run signoff/piatrim_core.toml` after the sign-off run | met |
+| Core area (reported) | | comparator 1266 um2, side_select 1099 um2 | layout | `make layout drc lvs pex` | reported |
 
 `make datasheet` writes the per-run figures of a sign-off run, its row table and its plots into
-doc/datasheet_figures.md and doc/plots/. The datasheet (doc/datasheet.md) records the trim gain,
-settling and calibration-to-operation runs with their commands.
+doc/datasheet_figures.md and doc/plots/. The datasheet (doc/datasheet.md) records the layout, trim
+gain, settling, body kick and tolerance runs with their commands.
 
 ## Commands
 
@@ -126,23 +131,28 @@ every part of the specification not built yet.
 
 ## CPU time
 
-One sign-off run holds 117 ngspice runs. In the sign-off run of commit 9cc3ecf on this 8-thread
-machine, eight runs at a time and one thread a run, the times below were measured from each deck to
-its last output, so they include the slowdown of eight runs side by side. The whole run took 58
-minutes of the wall clock.
+One sign-off run holds 117 ngspice runs. The sign-off run of commit 09260d8 took 89.5 minutes of
+the wall clock on this 8-thread machine (522 CPU-minutes), and `signoff run
+signoff/piatrim_core.toml` 2 minutes more. The times below were measured from each deck to its
+last output, eight runs at a time and one thread a run; some scratch runs shared the machine at
+low priority, so they read somewhat high. This is far over the 30-minute aim and stands in
+`signoff/pending`.
 
 | Bench | Runs | CPU total (min) | Longest run (min) |
 |---|---|---|---|
-| offset | 36 | 228 | 11.9 |
-| trim | 12 | 70 | 6.9 |
-| macro | 6 | 37 | 7.2 |
-| pretrim | 40 | 22 | 0.7 |
-| modeswitch | 1 | 17 | 17 |
-| power | 1 | 13 (no figure, see above) | 13 |
-| delay, noise, valid, dac, settle, switch_res, rate | 3 each | 6 together | under 1 |
+| offset | 36 | 335 | 11.8 |
+| trim | 12 | 99 | 9.6 |
+| macro | 6 | 49 | 9.0 |
+| pretrim | 40 | 37 | 1.3 |
+| modeswitch | 1 | 28 | 28 |
+| valid, delay, settle, noise, dac, power, rate, switch_res | 3 each (power 1) | 21 together | 2.7 |
 
-Fast-mode runs cost most, about 80 time points a 5 ns cycle in calibration, so the whole-macro benches
-stop as soon as their window after READY is done.
+Fast-mode calibrations cost most, about 80 time points a 5 ns cycle. Low-noise runs are held at
+reltol 1e-4 (benches/tolerance.spice), which the record in the datasheet asks for, and the
+mode-change run uses it throughout, so it is the longest single run and ends the sign-off about
+30 minutes after the offset runs. The power bench no longer calibrates (0.4 minutes instead of 13).
+Clocking the load flip-flops or holding their clocks made no difference to a fast tt macro run
+(365 and 373 s), so they stay clocked.
 
 ## Repository
 

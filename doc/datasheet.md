@@ -68,8 +68,10 @@ benches/settle.sp runs the slice with the real core (well junctions, string, ret
 ss_cold, steps the trim DAC through the codes of two searches with 75 ns (15 cycles at 200 MHz)
 from each code change to the vote, and clocks the comparator at each vote. It prints the error of
 the body at each vote against the settled value (`signoff sim signoff/piatrim.toml settle --corner
-ss_cold`). The worst step is bit 4 landing on code 48, at 0.118 LSB against the quarter step
-allowed. A 200 MHz clock at every edge gave 0.1183 LSB at twice the CPU time.
+ss_cold`). The worst step is bit 4 landing on code 48: 0.135 LSB at ss_cold with the extracted core
+in the sign-off run of commit 09260d8 (0.047 at tt, 0.015 at ff_hot), against the quarter step
+allowed. On the schematic core a 200 MHz clock at every edge gave 0.1183 LSB against 0.1178 LSB
+with the vote edges alone, at twice the CPU time.
 
 ## Body kick
 
@@ -80,13 +82,13 @@ before an enabled edge (`signoff sim sweeps/sweeps.toml body_kick --corner ss_co
 
 | Corner | Trimmed body, full rate less 1 in 16 (mV) | Returned body (mV) | Difference (mV) |
 |---|---|---|---|
-| ss_cold | 5.57 | 5.43 | 0.15 |
-| tt | 6.00 | 6.05 | -0.05 |
-| ff_hot | 6.40 | 6.56 | -0.16 |
+| ss_cold | 4.64 | 4.34 | 0.30 |
+| tt | 5.84 | 5.84 | 0.00 |
+| ff_hot | 6.90 | 7.10 | -0.20 |
 
-These come from the run of the return path with the comparator's earlier tail precharge to VDD.
-Before the return path the grounded body did not move and the difference was the whole 5.5 mV,
-about 0.9 mV at the input. Through the trim gain of 0.16 the difference is now under 0.03 mV.
+These come from the present circuits with the extracted core (commit dd25e24). Before the return
+path the grounded body did not move and the difference was the whole 5.5 mV at ss_cold, about
+0.9 mV at the input. Through the trim gain of 0.16 the difference is now under 0.05 mV.
 
 ## Calibration against operation
 
@@ -117,9 +119,15 @@ fast-mode benches at reltol 3e-4 and low-noise benches at 1e-4 (benches/toleranc
 The slice ramps were scratch decks of the slice with its input gates and flip-flop loads, outside
 the repository, on the schematic comparator before its tail precharge got the follower. The
 pre-trim runs used the pretrim bench on the present schematics with the [spice] reltol changed. The record
-of the whole macro, the residual offset of the nominal devices with 7 mV added at tt and ss_cold in
-both modes at the sign-off settings and at every setting three times tighter, is `make
-convergence`. Its run had not finished when this was written.
+of the whole macro is `make convergence`: the residual offset of the nominal devices with 7 mV added
+at tt and ss_cold in both modes, at the sign-off settings and with reltol, chgtol and the maximum
+step three times tighter, on the extracted core.
+
+| Case | Sign-off settings | Three times tighter |
+|---|---|---|
+| tt, fast | 0.155 mV, code 11 on BN | 0.155 mV, code 11 on BN |
+
+The other three cases had not finished when this was written and stand in `signoff/pending`.
 
 ## Clock-rate detector
 
@@ -146,4 +154,4 @@ low-noise mode.
 `make crossings` runs the shortest bench of each block (delay, valid, dac, settle, switch_res,
 rate, body_kick) at ss, -40 C, 1.98 V; ff, 125 C, 1.62 V; and the passives against the transistors
 (ss with res and cap low, ff with res and cap high). Only the trim gain and rate benches have been
-run at crossings so far, on earlier circuits.
+run at crossings so far, on earlier circuits, and the crossings stand in `signoff/pending`.

@@ -298,3 +298,30 @@ from schematic simulations named in each entry.
   from the kit's generator, which shorted CLKCB to VDD in LVS.
 - The layout fault of the sign-off leaves out the n-well stripe, which merges the two p-wells, and
   LVS reports BP and BN shorted.
+
+## Calibration shift at ss_cold with mismatch
+- Failed: in the sign-off run of commit 09260d8 (extracted core) the fast-mode residual offset at
+  ss_cold was 2.6 to 9.5 mV in five of six samples, and the low-noise one 2.0 to 2.5 mV in three,
+  while tt and ff_hot stayed within 1.4 mV. Nominal devices at ss_cold trip at the same point
+  (0.30 mV) with the inputs shorted at one edge in 16 and through the pins at every edge, and the
+  trim range runs (nominal devices with +-30 mV added) land within 0.55 mV.
+- Cause, suspected: the mismatch of the input gates. The gates of the pair swing at every
+  evaluation and settle through the gate resistance (2.8 kOhm at ss_cold), so a mismatch of the
+  two gates turns that common-mode kick into an input offset. Calibration sees the shorting gates
+  and operation the series gates, which have their own mismatch. A scratch copy of sample 2 at
+  ss_cold (fast) with all eight input gates four times wider calibrated to 0.06 mV of residual,
+  against 9.54 mV with the present gates. The wider gates also change that sample's draw of the
+  gates' mismatch, so one sample shows the direction, not the size.
+- Fix: open. Candidates are wider gates (input capacitance and charge injection to be budgeted),
+  a smaller common-mode kick at the gates, or calibrating through the series gates.
+
+## Power of the extracted core
+- Failed: the power bench gave 132.4 uW at tt on the extracted core against 100 uW, and 91.3 uW on
+  the schematic, whose comparator has no wiring.
+- Cause: the extracted wiring. Removing it net by net from a copy of the extracted comparator
+  gave 19 uW on DIP and DIN, 14 uW on CLKC, 6 uW on OP and ON, 5 uW on TAIL and 1 uW on LT. Beyond
+  the CV2f of the wiring, a slower DIP and DIN keep the release devices on longer against the
+  latch tail, which is now on early, and a slower CLKC edge lets the reset devices and the tail
+  conduct together.
+- Fix: open. The layout must shorten DIP, DIN and CLKC, and the latch tail must be timed against
+  the extracted first stage at every corner.
