@@ -192,7 +192,7 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
        tail precharge stops near VDD - Vt through a follower, which cuts the common-mode kick.
      - Slow ramps at ss_cold trip at 0.05 mV in both input networks; ``residual_offset_fast`` and
        ``residual_offset_lownoise`` at ss_cold
-     - fixed; sign-off run
+     - polarity fixed; the residual at ss_cold still misses with mismatch (input gates suspected)
    * - C2
      - Low-noise decisions do not follow a +-2 mV staircase at reltol 3e-4; XSPICE forces trtol 1.
      - high
