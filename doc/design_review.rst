@@ -200,7 +200,7 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
        at the same point at 1e-4 and with a 10 ps cap.
      - Ramps at tt in both modes; pre-trim samples at 3e-4, 1e-4 and 3e-5; offset record at the
        sign-off settings and three times tighter (datasheet)
-     - ramps and pre-trim done; offset record done at tt fast (0.155 mV both ways), rest open
+     - fixed; the offset record agrees within 0.001 mV in all four cases
    * - C3
      - ss_cold, code 48 with HALF on BP: BP sits 5.1 mV higher at full rate than at one edge in 16,
        because it sits behind the string while the grounded body recovers through 0.3 kOhm.

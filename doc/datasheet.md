@@ -126,8 +126,12 @@ step three times tighter, on the extracted core.
 | Case | Sign-off settings | Three times tighter |
 |---|---|---|
 | tt, fast | 0.155 mV, code 11 on BN | 0.155 mV, code 11 on BN |
+| ss_cold, fast | 0.058 mV, code 11 on BN | 0.058 mV, code 11 on BN |
+| tt, low-noise | 0.251 mV, code 11 on BN | 0.251 mV, code 11 on BN |
+| ss_cold, low-noise | 0.151 mV, code 11 on BN | 0.151 mV, code 11 on BN |
 
-The other three cases had not finished when this was written and stand in `signoff/pending`.
+Every case lands on the same code and within 0.001 mV, which is what the residual rows need of a
+few tenths of a millivolt. These runs were made on commit 157b9ee.
 
 ## Clock-rate detector
 
