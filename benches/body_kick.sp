@@ -19,12 +19,7 @@ ven_busy en_busy 0 {vdd}
 * STATIC TRIM
 * BP trimmed, BN returned through the return path
 vlp lp 0 {lownoise*vdd}
-vcode5 code5 0 {vdd*(floor(trim_code/32) - 2*floor(trim_code/64))}
-vcode4 code4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
-vcode3 code3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-vcode2 code2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vcode1 code1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vcode0 code0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+.include $ROOT/benches/trim_code.spice
 vhalf half 0 {vdd}
 vselp selp 0 {vdd}
 vseln seln 0 0

@@ -1,5 +1,5 @@
 * Supply power in operation, controller pins held as after READY, alternating +-2 mV inputs
-.param vdd=1.8 lownoise=0 trim_code=0
+.param vdd=1.8 lownoise=0
 .include $ROOT/circuits/piatrim_core.spice
 .include $ROOT/circuits/piatrim_slice.spice
 .include $ROOT/benches/tolerance.spice
@@ -22,12 +22,6 @@ vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 * the half step, so the nominal comparator trips at 0 mV and every decision flips the latch
 vhigh high 0 {vdd}
 vlow low 0 0
-vcode5 code5 0 {vdd*(floor(trim_code/32) - 2*floor(trim_code/64))}
-vcode4 code4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
-vcode3 code3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-vcode2 code2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vcode1 code1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vcode0 code0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
 vready ready 0 {vdd}
 
 * CONTROLLER INPUT PINS
@@ -49,7 +43,7 @@ rinn inn_source inn 1k
 
 * MACRO WITHOUT ITS CONTROLLER
 xinput vdd 0 inp inn vcm gp gn low high input_short
-xslice vdd 0 gp gn clk high low code5 code4 code3 code2 code1 code0 low
+xslice vdd 0 gp gn clk high low low low low low low low low
 + high low low high low gclk outp outn valid slow piatrim_slice
 
 * OUTPUT LOADS

@@ -30,12 +30,7 @@ ben en 0 V = {vdd} - v(calibrate) * ({vdd} - v(enpulse))
 * STATIC TRIM
 vhigh high 0 {vdd}
 vlp lp 0 {lownoise*vdd}
-vcode5 code5 0 {vdd*(floor(trim_code/32) - 2*floor(trim_code/64))}
-vcode4 code4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
-vcode3 code3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-vcode2 code2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vcode1 code1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vcode0 code0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+.include $ROOT/benches/trim_code.spice
 vhalf half 0 {vdd*trim_half}
 vselp selp 0 {vdd*trim_on_bp}
 vseln seln 0 {vdd*(1-trim_on_bp)}
