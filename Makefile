@@ -45,10 +45,12 @@ mc: venv rtl layout
 	signoff sim $(CONFIG) offset --corner $(CORNER) --at lownoise=$(LOWNOISE) --samples 30 --seed $(SEED)
 
 # offset of one trim code (48 on BP, the slowest to settle) under calibration and under operating
-# conditions, every corner and mode (fast about 8 CPU-minutes a run, low-noise about five times that)
-SAMPLES ?= 2
+# conditions, every corner, both modes; nominal devices unless SAMPLES is set (fast about 8
+# CPU-minutes a run, low-noise about five times that)
+SAMPLES ?= 0
 rateshift: venv rtl layout
-	signoff sim sweeps/sweeps.toml rateshift --corner tt,ss_cold,ff_hot --at lownoise=$(LOWNOISE) --samples $(SAMPLES) -j 4
+	signoff sim sweeps/sweeps.toml rateshift --corner tt,ss_cold,ff_hot --at lownoise=1,0 --samples $(SAMPLES) -j 3 \
+	  --out build/rateshift
 
 # residual offset of the nominal devices with 7 mV added, at the sign-off settings and at settings
 # three times tighter (reltol, chgtol and the maximum step), tt and ss_cold, both modes
@@ -61,11 +63,11 @@ convergence: venv rtl layout
 # shortest bench of each block at the crossings of the specification's ranges
 crossings: venv rtl layout
 	signoff sim sweeps/sweeps.toml delay valid dac settle switch_res rate body_kick \
-	  --corner ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high -j 4
+	  --corner ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high -j 4 --out build/crossings
 
 # trim gain of the pair at the two binding crossings, both modes
 trimgain: venv
-	signoff sim sweeps/sweeps.toml trim_gain --corner ss_cold_hv,ff_hot_lv --at lownoise=0,1 -j 4
+	signoff sim sweeps/sweeps.toml trim_gain --corner ss_cold_hv,ff_hot_lv --at lownoise=0,1 -j 4 --out build/trimgain
 
 # datasheet tables and plots from the last whole signoff run
 datasheet: venv

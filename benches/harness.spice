@@ -8,11 +8,12 @@
 .option klu
 
 * CLOCK AND TIMING
-* tcal bounds a calibration (7 steps of L votes, 16 cycles a vote, 2.35 us fast and 9.9 us
-* low-noise at tt) with room for repeated votes: near the trip point a fast-mode decision at ss_cold
-* can outlast the 2.5 ns clock phase, and its vote is then taken again
+* tcal bounds a calibration by the controller's worst time to READY in the pin table (7191 cycles
+* fast, 3607 low-noise, each step at its attempt cap). A calibration without repeated votes takes
+* 7 steps of L votes, 16 cycles a vote (2.35 us fast, 9.9 us low-noise at tt), and the run ends
+* window_cycles after READY, so the bound costs nothing unless a step reaches its cap.
 .param tclk={lownoise > 0.5 ? 40n : 5n}
-.param tcal={lownoise > 0.5 ? 18u : 6u}
+.param tcal={(lownoise > 0.5 ? 3607 : 7191)*tclk}
 .param cycle_us={tclk/1u}
 
 * In fast mode the steps between edges may grow to a fifth of a period; a maximum step that

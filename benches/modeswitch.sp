@@ -2,8 +2,11 @@
 .param vdd=1.8 lownoise=0 vos=20m window_cycles=0
 .include $ROOT/benches/harness.spice
 
-* The low-noise half needs the low-noise tolerance, and the fast half is as accurate at it.
-.param reltol_fast=1e-4
+* TOLERANCE
+* The fast half runs at the fast-mode reltol (3e-4, benches/tolerance.spice) and the low-noise
+* half at the low-noise one (1e-4): the run stops 2 fast cycles before MODE rises, sets the
+* low-noise reltol, and resumes, so the mode change, the low-noise recalibration and its decisions
+* all run at 1e-4.
 
 * TIMING
 * MODE rises in a low phase 30 cycles after the longest fast calibration at tt
@@ -11,6 +14,8 @@
 .param tmode={4u+30.7*tfast}
 .param tswitch={tmode+1u}
 .param tcal_slow=18u
+.csparam t_lownoise_tol={tmode-2*tfast}
+.csparam reltol_after_mode={tolerance*reltol_lownoise}
 
 * CLOCK
 * 200 MHz until tswitch, then 25 MHz
@@ -38,8 +43,12 @@ bleft_lownoise left_lownoise 0 v = v(lownoise_since) - {20.5*tslow/1u}
 .tran {tfast/19.3} {tswitch+tcal_slow+21*tslow} 0 {tfast/4.83}
 .control
 set filetype=binary
-stop when v(left_lownoise) > 0
+stop when time > $&t_lownoise_tol
 run
+option reltol=$&reltol_after_mode
+delete all
+stop when v(left_lownoise) > 0
+resume
 write bench.raw v(clk) v(outp) v(outn) v(valid) v(ready) v(vdiff) v(mark) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit
 .endc

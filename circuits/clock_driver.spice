@@ -11,14 +11,17 @@ XMNC CLKC GATED VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 p
 XMPC CLKC GATED VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ rising edge starts the evaluation, about 12 fF of load
 
 * LATE EDGE
-* LATE rises through a long pull-up some 0.2 ns after CLK at tt (0.33 ns at ss_cold), which holds
-* off the fall of CLKCB until the first stage has started to discharge. At ss_cold the latch tail
-* must be on before DIP and DIN leave VDD: with L = 1 um it came 0.1 ns after, and the second stage
-* then followed the coupling of DIP and DIN rather than their difference, so the decision inverted
-* for inputs under 50 mV. LATE falls through one minimum NMOS, so CLKCB rises with CLKC falling and
-* needs no input from CLKC.
+* LATE rises through a long pull-up some 0.3 ns after CLK at tt, which holds off the fall of CLKCB
+* until the first stage has started to discharge (CLKCB falls 0.42 ns after CLK at tt, DIP passes
+* mid-supply at 0.78 ns, extracted core), so the release devices and the latch tail conduct
+* together for less time. At ss_cold the latch tail must be on before DIP and DIN leave VDD, or the
+* second stage follows the coupling of DIP and DIN rather than their difference: in the circuits
+* of the first review L = 1 um came 0.1 ns late and decisions inverted for inputs under 50 mV. On the
+* compact layout with the tail follower, L = 1 um keeps the delay at 1.84 ns and the six
+* fast-mode offset samples at ss_cold calibrate within 0.61 mV. LATE falls through one minimum
+* NMOS, so CLKCB rises with CLKC falling and needs no input from CLKC.
 XMNX LATE GATED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, fast falling edge
-XMPX LATE GATED VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the delay of the falling CLKCB, 50 ps ahead of DIP at ss_cold
+XMPX LATE GATED VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the delay of the falling CLKCB against the extracted first stage; 0.7 um cost 6 uW of crowbar at tt, 1.3 um 0.26 ns at ss_cold
 
 * CLKCB
 XMNJ CLKCB LATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the latch tail gate is the only load

@@ -43,6 +43,9 @@ foreach {name model w l fingers} $sizes { dict set size $name [list $model $w $l
 # right (repeated across the fingers) and its gate net. The pair entry draws both input devices in
 # their own p-wells inside one deep n-well, and a space entry keeps room for risers. The last
 # item of a row names the device on the symmetry axis, and "flipped" turns the gates down.
+# The reset devices XMRP and XMRN stand in the tail row, so CLKC has one track beside the other
+# CLKC gates and no riser across the pair row (that riser and a second 19 um track were 4.7 fF).
+# XMLI stands outside them, so they mirror about the axis like DIP and DIN.
 set comparator_rows {
   {
     {group VSS {XMNP {VSS OP} ON}  {XMDP {OP VSS} DIP}}
@@ -52,18 +55,19 @@ set comparator_rows {
   }
   {
     {group VSS {XMCP {VSS VSS} CAPP} {XMSPN {CAPP DIP} LP}}
-    {group VDD {XMSPP {CAPP DIP} LPB} {XMRP {DIP VDD} CLKC}}
+    {group VDD {XMSPP {CAPP DIP} LPB}}
     {pair  {XMP {TAIL DIP} GP BP} {XMN {TAIL DIN} GN BN}}
-    {group VDD {XMRN {VDD DIN} CLKC} {XMSNP {DIN CAPN} LPB}}
+    {group VDD {XMSNP {DIN CAPN} LPB}}
     {group VSS {XMSNN {DIN CAPN} LP} {XMCN {VSS VSS} CAPN}}
     pair
   }
   {
-    {group VDD {XMLIP {VDD LPB} LP}}
-    {group VSS {XMLI {LPB VSS} LP} {XMTS {VSS FTAIL} LPB} {XMT2 {FTAIL TAIL} CLKC}}
+    {group VSS {XMLI {LPB VSS} LP}}
+    {group VDD {XMRP {DIP VDD} CLKC} {XMLIP {VDD LPB} LP}}
+    {group VSS {XMTS {VSS FTAIL} LPB} {XMT2 {FTAIL TAIL} CLKC}}
     {space 0.6}
     {group VSS {XMT1 {VSS TAIL} CLKC} {XMLIM {TAIL TPRE} VDD}}
-    {group VDD {XMRT {TPRE VDD} CLKC}}
+    {group VDD {XMRT {TPRE VDD} CLKC} {XMRN {VDD DIN} CLKC}}
     {space flipped}
   }
 }
@@ -75,7 +79,7 @@ set comparator_rows {
 set comparator_channels {
   { {} {{VDD} {VSS} {LT} {OP} {ON}} }
   { {{ON OP} {DIP DIN} {CLKCB}}
-    {{CAPP CAPN} {LP} {LPB} {CLKC} {GP GN}} }
+    {{CAPP CAPN} {LP} {LPB} {GP GN}} }
   { {{DIP DIN} {CAPP CAPN} {BP BN} {VDD} {TAIL}}
     {{FTAIL TPRE} {LPB} {VSS}} }
   { {{CLKC} {LPB} {LP VDD}} {} }
@@ -86,7 +90,6 @@ set comparator_channels {
 # end of the DIP tracks, since a riser across them loaded DIP alone and moved the trip by 2 mV.
 set comparator_risers {
   {OP    {} 0.7}   {ON   {} -0.7}
-  {CLKC  {} 0}
   {DIP   XMDP 0}   {DIN  XMDN 0}
   {CAPP  XMSPN 0}  {CAPN XMSNN 0}
   {LPB   XMCP -0.9}
@@ -434,7 +437,7 @@ proc draw_pair {left right x y} {
   # n-well stripe between the p-wells
   paint_box nwell [expr {$x - $offset + $wx2}] [expr {$y + $wy1}] [expr {$x + $offset + $wx1}] [expr {$y + $wy2}]
 
-  set tap_x [expr {$dx1 + 0.6}]
+  set tap_x $x   ;# on the axis, clear of the DIP and DIN stubs
   set tap_y [expr {$dy1 - 0.03}]
   ring_tap $tap_x $tap_y
   connect below upper VDD $tap_x $tap_y

@@ -58,7 +58,7 @@ Between votes and after READY it does not switch.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | analog in | comparator inputs, common mode at VCM |
+| INP, INN | analog in | comparator inputs, common mode at VCM; 154 fF at INP in reset at tt (input_cap bench, extracted core), through about 0.6 kOhm of input gate at ss_cold |
 | VCM | analog in | common-mode level used during calibration, nominally VDD/2 |
 | CLK | in | 200 MHz (fast) or 25 MHz (low-noise), 50 % duty; the comparator evaluates while CLK is high |
 | MODE | in | 0 fast, 1 low-noise, asynchronous; CLK must run at the low-noise rate (50 % duty, low phase at least 12 ns) before MODE rises, or within about 480 cycles after it |
@@ -111,7 +111,7 @@ gain, settling, body kick and tolerance runs with their commands.
 | `make corners MODE=lownoise` | the same at tt, ss_cold and ff_hot |
 | `make mc SEED=7` | the residual offset over 30 mismatch samples of a fixed seed |
 | `make layout drc lvs pex` | draws the core (comparator and side_select) from layout/core.tcl with Magic and the kit's device generators, checks it with Magic's and KLayout's rules and netgen, and writes the extracted netlists into build/extracted/ |
-| `make rateshift MODE=fast` | offset of one trim code under calibration and under operating conditions at tt, ss_cold and ff_hot, two mismatch samples each (sweeps/sweeps.toml) |
+| `make rateshift` | offset of one trim code under calibration and under operating conditions at tt, ss_cold and ff_hot in both modes, nominal devices (SAMPLES=N adds mismatch samples; sweeps/sweeps.toml) |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges |
 | `make trimgain` | trim gain of the pair at the two binding crossings in both modes |
 | `make test` | sets up the Python environment, runs pytest, builds the RTL and the layout, runs `signoff run` whole on both configurations, and prints `signoff/pending` |
@@ -148,9 +148,14 @@ low priority, so they read somewhat high. This is far over the 30-minute aim and
 | valid, delay, settle, noise, dac, power, rate, switch_res | 3 each (power 1) | 21 together | 2.7 |
 
 Fast-mode calibrations cost most, about 80 time points a 5 ns cycle. Low-noise runs are held at
-reltol 1e-4 (benches/tolerance.spice), which the record in the datasheet asks for, and the
-mode-change run uses it throughout, so it is the longest single run and ends the sign-off about
-30 minutes after the offset runs. The power bench no longer calibrates (0.4 minutes instead of 13).
+reltol 1e-4 (benches/tolerance.spice), which the record in the datasheet asks for. The mode-change
+run starts after every offset, trim, pre-trim, delay, noise and power run has started (the run
+folders of commit 09260d8 show that signoff starts runs in the order of the rows of the locked
+limits file), so it ends the sign-off. It now runs its fast half at 3e-4 and switches to 1e-4 two
+fast cycles before MODE rises: 186 239 time points instead of 239 994 and 21.6 CPU-minutes on a
+loaded machine, with the same figures (0 errors in 382 decisions, READY at 2.3528 us and 14.6138 us,
+trim side 0 and code 32 in both modes). The power bench no longer calibrates (0.4 minutes instead of
+13).
 Clocking the load flip-flops or holding their clocks made no difference to a fast tt macro run
 (365 and 373 s), so they stay clocked.
 

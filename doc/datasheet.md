@@ -17,12 +17,12 @@ plots are in plots/.
 | comparator | tail precharge | 0.42/0.15 um PMOS switch and 0.42/0.15 um NMOS follower | TAIL stops near VDD - Vt, 0.5 V above the pair's cut-off at ss_cold |
 | comparator | latch tail | pfet 2/0.15 um | regenerates in time at ss_cold against the extracted latch loads |
 | comparator | low-noise capacitors | nfet gate, 2/2 um a side, switched onto DIP and DIN by 0.5 um gates | longer integration in low-noise mode |
-| clock_driver | CLKCB delay | one 0.42/0.7 um pull-up | the latch tail is on 48 ps before DIP starts to fall at ss_cold |
+| clock_driver | CLKCB delay | one 0.42/1.0 um pull-up | CLKCB falls 0.42 ns after CLK at tt, against the extracted first stage; the ss_cold delay stays 1.84 ns |
 | trim_dac | string | 64 units of res_high_po 2.85/1.9 um (about 360 Ohm), half unit shorted by a 40 um switch until HALF | 11 uA at tt, settling at code 48 |
 | trim_dac | upper divider | 8 segments of 0.35/16.8 um | tap at 0.135 to 0.144 VDD |
 | trim_return | binary segments | res_high_po, each bit's step of the DAC's output resistance, bypassed by 4 um switches | the grounded body sees the DAC's resistance at the same code, at 0 V |
 | side_select | hold capacitors | cap_mim_m3_1, 15 x 15 um (0.45 pF) | a quarter step in 75 ns at ss_cold |
-| input_short | gates | nfet_01v8_lvt 4/0.15 um with pfet_01v8_lvt 8/0.35 um | 2.82 kOhm at ss_cold |
+| input_short | gates | nfet_01v8_lvt 20/0.5 um with pfet_01v8_lvt 8/0.35 um | 0.62 kOhm at ss_cold, and about 11 Ohm sigma of resistance, so the pair's common-mode gate current leaves little offset |
 
 ## Layout
 
@@ -36,7 +36,7 @@ side by side above the body switches.
 
 | Cell | Size (um) | Area (um2) | Extracted wiring |
 |---|---|---|---|
-| comparator | 35.2 x 35.9 | 1266 | TAIL 8.8 fF, DIP and DIN 7.3 fF, OP and ON 5.6 fF, CLKC 9.2 fF |
+| comparator | 33.1 x 35.3 | 1168 | TAIL 8.7 fF, DIP and DIN 8.3 fF, OP and ON 5.6 fF, CLKC 4.2 fF, CLKCB 0.8 fF |
 | side_select | 36.7 x 29.9 | 1099 | 60 fF in all |
 
 The p-wells are 28.6 um2 (21.5 um of perimeter) each and the deep n-well 104.1 um2 (44.1 um), which
@@ -108,6 +108,7 @@ calibration sees the shorting gates and operation the series gates. This is open
 
 ngspice's XSPICE devices force trtol to 1 in every deck with the controller. The sign-off runs
 fast-mode benches at reltol 3e-4 and low-noise benches at 1e-4 (benches/tolerance.spice).
+The mode-change run holds 3e-4 until two fast cycles before MODE rises and 1e-4 from there on.
 
 | Case | Sign-off setting | Tighter settings | Result |
 |---|---|---|---|

@@ -205,7 +205,10 @@ from schematic simulations named in each entry.
   reltol 3e-4 and tripped cleanly at 0.02 mV at 1e-4, at 3e-5 and with a 20 ps step cap. Four
   low-noise pre-trim samples at tt read the same at 1e-4 and 3e-5 and moved by up to 1.5 mV at 3e-4.
 - Fix: benches/tolerance.spice sets reltol 1e-4 in low-noise runs and keeps 3e-4 in fast mode, where
-  the ramps tripped at the same point at both settings. The mode-change run uses 1e-4 throughout.
+  the ramps tripped at the same point at both settings. The mode-change run runs its fast half at
+  3e-4 and, from two fast cycles before MODE rises, the rest at 1e-4 (stop, option reltol, resume):
+  the same 382 decisions with 0 errors, both READY edges within 4 ps, trim side 0 and code 32 in
+  both modes, and 186 239 time points instead of 239 994.
 
 ## Fast-mode offset at ss_cold does not follow the calibration
 - Failed: at ss_cold in fast mode some samples decide 1 over the whole +-10 mV search right after a
@@ -305,15 +308,23 @@ from schematic simulations named in each entry.
   while tt and ff_hot stayed within 1.4 mV. Nominal devices at ss_cold trip at the same point
   (0.30 mV) with the inputs shorted at one edge in 16 and through the pins at every edge, and the
   trim range runs (nominal devices with +-30 mV added) land within 0.55 mV.
-- Cause, suspected: the mismatch of the input gates. The gates of the pair swing at every
-  evaluation and settle through the gate resistance (2.8 kOhm at ss_cold), so a mismatch of the
-  two gates turns that common-mode kick into an input offset. Calibration sees the shorting gates
-  and operation the series gates, which have their own mismatch. A scratch copy of sample 2 at
-  ss_cold (fast) with all eight input gates four times wider calibrated to 0.06 mV of residual,
-  against 9.54 mV with the present gates. The wider gates also change that sample's draw of the
-  gates' mismatch, so one sample shows the direction, not the size.
-- Fix: open. Candidates are wider gates (input capacitance and charge injection to be budgeted),
-  a smaller common-mode kick at the gates, or calibrating through the series gates.
+- Cause: the mismatch of the input gates. The gates of the pair draw their channel charge and the
+  Miller current of DIP and DIN through the input gates at every evaluation: at ss_cold GP dips
+  16 mV about 0.5 ns after the edge and stays 5 mV low through the integration (nominal devices,
+  scratch transient of the delay deck). A mismatch of the two gates' resistance turns that
+  common-mode current into an input offset, and calibration sees the shorting gates while operation
+  sees the series gates, so the difference of two independent mismatches is left after trim. The
+  4/0.15 um lvt NMOS, which carried most of the current, has 14 % sigma of resistance at ss_cold
+  (40 instances of each size at ss_cold with the kit's mismatch, one operating point): halo
+  implants raise the threshold of the shortest devices. 4/0.5 um has 3.5 % at a lower resistance.
+- Fix: the NMOS of every input gate is 20/0.5 um (the PMOS stays 8/0.35 um), so the gates' sigma
+  of resistance falls from about 260 to 11 Ohm. The six fast-mode samples at ss_cold calibrate to
+  0.09 to 0.54 mV (scratch run of the sign-off bench on the extracted core, this change), against
+  0.94 to 9.54 mV. The same gates four times wider at L = 0.15 um gave 0.14 to 1.24 mV with more
+  input capacitance. The input capacitance at INP rises from 53 to 154 fF at tt (input_cap bench),
+  which the datasheet states. One fast-mode sample with eight-fold gates ran out of the 6 us that
+  the offset deck allowed for a calibration, because a step ran to its attempt cap; the decks now
+  allow the controller's worst time to READY from the pin table.
 
 ## Power of the extracted core
 - Failed: the power bench gave 132.4 uW at tt on the extracted core against 100 uW, and 91.3 uW on
@@ -323,5 +334,21 @@ from schematic simulations named in each entry.
   the CV2f of the wiring, a slower DIP and DIN keep the release devices on longer against the
   latch tail, which is now on early, and a slower CLKC edge lets the reset devices and the tail
   conduct together.
-- Fix: open. The layout must shorten DIP, DIN and CLKC, and the latch tail must be timed against
-  the extracted first stage at every corner.
+- Attempts (power bench at tt and the fast-mode delay at ss_cold, both on the extracted core):
+  1. The reset devices XMRP and XMRN moved into the tail row beside the other CLKC gates, so CLKC
+     needs one track and no riser across the pair row (9.15 to 4.4 fF): 127.2 uW, 1.76 ns. That
+     layout loaded DIP 0.1 fF more than DIN and moved the nominal trip from 0.3 to 0.7 mV.
+  2. The same with the latch tail retimed (clock driver XMPX L = 1.0 um instead of 0.7 um, CLKCB
+     falls 0.42 ns after CLK at tt): 121.4 uW, 1.84 ns.
+  3. The tail row made mirror-symmetric (XMLI outside the reset devices, the deep n-well's VDD tap
+     on the axis), with the retiming: 120.8 uW, 1.84 ns (core_delay 1.86 ns), DIP and DIN 8.26 and
+     8.23 fF, trip 0.4 mV, comparator 1167.6 um2 instead of 1266.3. This is the present layout.
+- Out of reach with layout and timing alone: the schematic without the comparator's wiring already
+  draws 91.4 uW; halving every wire of the extracted comparator (scratch copy) gives 109.5 uW, and a
+  later latch tail costs ss_cold delay one for one (XMPX L = 1.3 um: 119.6 uW at tt, 2.09 ns at
+  ss_cold).
+- Lead, not built: a latch tail that turns on as DIP and DIN fall, two PMOS with their gates on DIP
+  and DIN in place of the clocked one, removes the crowbar and the CLKCB stage. A scratch copy of
+  the extracted power run with that change and the CLKCB stage removed read 102.8 uW (105.4 uW with
+  the CLKCB stage kept). It changes the comparator's architecture and every figure, so it needs
+  its own layout and a whole sign-off run.
