@@ -190,9 +190,14 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
      - The latch tail now falls 48 ps ahead of DIP's 90 % point at ss_cold (clock driver slow stage
        L = 0.7 um instead of 1 um), so the second stage regenerates the first stage's difference. The
        tail precharge stops near VDD - Vt through a follower, which cuts the common-mode kick.
+       The residual that remained with mismatch came from the input gates: the pair's gates draw
+       their channel charge and the Miller current through them, and the series and shorting gates
+       mismatch independently. The gates' NMOS is now 20/0.5 um (14 % sigma of resistance at
+       4/0.15 um, 3.5 % at 4/0.5 um, ss_cold).
      - Slow ramps at ss_cold trip at 0.05 mV in both input networks; ``residual_offset_fast`` and
        ``residual_offset_lownoise`` at ss_cold
-     - polarity fixed; the residual at ss_cold still misses with mismatch (input gates suspected)
+     - fixed; six samples at ss_cold within 0.61 mV (fast) and 0.45 mV (low-noise), `signoff sim` of
+       the circuits of commit 00b3dc2
    * - C2
      - Low-noise decisions do not follow a +-2 mV staircase at reltol 3e-4; XSPICE forces trtol 1.
      - high

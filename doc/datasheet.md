@@ -94,15 +94,20 @@ path the grounded body did not move and the difference was the whole 5.5 mV at s
 
 The calibration votes with the inputs shorted to VCM and the comparator clocked once in 16 cycles,
 and the converter uses it with the pins driven and every cycle clocked. benches/rateshift.sp
-measures the offset of one trim code both ways (`make rateshift MODE=fast`).
+measures the offset of one trim code both ways (`make rateshift`).
 
 On the nominal devices with the extracted core at ss_cold, slow ramps with the bodies on the return
 path trip at 0.30 mV both at one edge in 16 with the inputs shorted and at every edge through the
-pins (scratch ramps of the slice, 0.2 mV a vote). The sign-off run's fast-mode offset samples at
-ss_cold still land 2.6 to 9.4 mV off after calibration (README), while tt and ff_hot land within
-1.4 mV. The shift needs mismatch, so the suspect is the mismatch of the series and shorting input
-gates (about 2.8 kOhm each at ss_cold) against the common-mode kick of the gates at each evaluation:
-calibration sees the shorting gates and operation the series gates. This is open.
+pins (scratch ramps of the slice, 0.2 mV a vote). With mismatch, the shift came from the input
+gates: the gates of the pair draw their channel charge and the Miller current of DIP and DIN
+through them at each evaluation (GP dips 16 mV at ss_cold), calibration sees the shorting gates and
+operation the series gates, and the two pairs mismatch independently. With 4/0.15 um NMOS gates
+the fast-mode samples at ss_cold landed 0.9 to 9.5 mV off (sign-off run of commit 09260d8). The
+gates' NMOS is now 20/0.5 um, whose resistance has about a twentieth of the sigma, and the six
+samples at ss_cold land within 0.61 mV in fast mode and 0.45 mV in low-noise mode (`signoff sim
+signoff/piatrim.toml offset --corner ss_cold --at lownoise=0,1 --samples 6` on the circuits of
+commit 00b3dc2). The price is the input capacitance: 154 fF at INP in reset at tt instead of 53 fF
+(benches/input_cap.sp).
 
 ## Simulator tolerance
 
