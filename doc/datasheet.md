@@ -161,7 +161,28 @@ low-noise mode.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (delay, valid, dac, settle, switch_res,
-rate, body_kick) at ss, -40 C, 1.98 V; ff, 125 C, 1.62 V; and the passives against the transistors
-(ss with res and cap low, ff with res and cap high). Only the trim gain and rate benches have been
-run at crossings so far, on earlier circuits, and the crossings stand in `signoff/pending`.
+`make crossings` runs the shortest bench of each block at the four crossings of the specification's
+ranges: ss, -40 C, 1.98 V with res and cap high (ss_cold_hv); ff, 125 C, 1.62 V with res and cap low
+(ff_hot_lv); and the passives against the transistors, ss, -40 C, 1.62 V with res and cap low
+(ss_cold_rc_low) and ff, 125 C, 1.98 V with res and cap high (ff_hot_rc_high). The figures below are
+from `make crossings` on the circuits of commit 00b3dc2, with the extracted core and the other blocks
+as schematics, nominal devices (sweeps/sweeps.toml; the limits are those of the rows of
+signoff/piatrim.toml that read the same figure).
+
+| Bench, figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| delay, fast mode at 1 mV beyond the trip (ns) | at most 2.0 | 1.020 | 1.191 | 1.785 | 0.879 |
+| valid, stale / wrong / missing, fast, 16 decisions | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| valid, stale / wrong, low-noise, 16 decisions | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| dac, top of the ladder (V) | at most 0.3 | 0.285 | 0.219 | 0.236 | 0.266 |
+| dac, worst DNL (LSB) | | 0.003 | 0.015 | 0.013 | 0.007 |
+| settle, worst vote error (LSB) | at most 0.25 | 0.119 | 0.017 | 0.011 | 0.156 |
+| switch_res, gate on-resistance at VCM (kOhm) | at most 3 | 0.23 | 0.42 | 0.62 | 0.27 |
+| rate, delay of SLOW (ns) | 4 to 14 | 8.07 | 6.36 | 7.06 | 9.20 |
+| rate, hold of SLOW (ns) | at least 0.2 | 0.65 | 0.71 | 1.07 | 0.52 |
+| rate, lowest SLOWB / VDD at 200 MHz | at least 0.9 | 0.997 | 0.996 | 0.995 | 0.998 |
+| body_kick, trimmed less returned body (mV) | -1.2 to 1.2 (stretch) | 0.015 | -0.002 | 0.067 | 0.080 |
+
+Every figure meets its limit. The slowest decision is at ss, -40 C and 1.62 V with the passives
+low, 1.785 ns, against 1.84 ns at ss_cold with typical passives; the worst settling is at ff,
+125 C, 1.98 V with the passives high, where the string is slowest against the leakiest wells.
