@@ -47,7 +47,7 @@ offset found at one edge in 16 holds at the full rate.
 
 A small clock-rate detector (rate_detect) on the controller's gated clock times the low phase before
 each enabled edge of a calibration, and flags it when it lasts longer than 5.7 to 10.2 ns (tt, ss_cold,
-ff_hot and the two crossings). In low-noise mode a decision after a shorter low phase is taken again,
+ff_hot and the four crossings). In low-noise mode a decision after a shorter low phase is taken again,
 as one without VALID is, and counts against the step's cap, so MODE may lead the slowing of CLK by
 about 480 cycles at most. The detector
 reads the low phase only, so the 50 % duty of the pin table is what keeps the high phase long too.

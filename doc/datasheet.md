@@ -132,12 +132,14 @@ step three times tighter, on the extracted core.
 | Case | Sign-off settings | Three times tighter |
 |---|---|---|
 | tt, fast | 0.155 mV, code 11 on BN | 0.155 mV, code 11 on BN |
-| ss_cold, fast | 0.058 mV, code 11 on BN | 0.058 mV, code 11 on BN |
+| ss_cold, fast | 0.108 mV, code 11 on BN | 0.108 mV, code 11 on BN |
 | tt, low-noise | 0.251 mV, code 11 on BN | 0.251 mV, code 11 on BN |
-| ss_cold, low-noise | 0.151 mV, code 11 on BN | 0.151 mV, code 11 on BN |
+| ss_cold, low-noise | 0.051 mV, code 11 on BN | 0.051 mV, code 11 on BN |
 
 Every case lands on the same code and within 0.001 mV, which is what the residual rows need of a
-few tenths of a millivolt. These runs were made on commit 157b9ee.
+few tenths of a millivolt. These runs were made by `make convergence` on the circuits of commit
+00b3dc2 (input gates at L = 0.5 um, the compact core); on the circuits of commit 157b9ee the same
+record gave 0.155, 0.058, 0.251 and 0.151 mV, also the same at both settings.
 
 ## Clock-rate detector
 
