@@ -46,21 +46,25 @@ kit's KLayout deck, and netgen matches both cells (`signoff run signoff/piatrim_
 ## Trim gain and DAC tap
 
 The trim gain is the shift of the input offset per volt on one body, from an input search with
-that body at 0, 0.15 and 0.3 V and the other at 0 (benches/trim_gain.sp). These figures come from
-a run on the circuits before the changes of the first-cut review (tail precharge, latch timing);
-`make trimgain` runs the bench at the two crossings in both modes and has not been run on the
-present circuits.
+that body at 0, 0.15 and 0.3 V and the other at 0 (benches/trim_gain.sp). The figures below come
+from `make trimgain` on the circuits of commit 00b3dc2 with the extracted core, nominal devices, at
+the two binding crossings (sweeps/sweeps.toml): ss, -40 C, 1.98 V with res and cap high, and ff,
+125 C, 1.62 V with res and cap low. The tt figures are from the circuits of the first cut.
 
-| Crossing | Mode | Trim gain |
-|---|---|---|
-| ff, 125 C, 1.62 V | low-noise | 0.157 |
-| ss, -40 C, 1.98 V | fast | 0.162 |
-| tt | fast | 0.159 (0.158 after the power cuts) |
-| tt | low-noise | 0.161 |
+| Crossing | Mode | Trim gain, 0 to 0.3 V | Trim gain, 0 to 0.15 V |
+|---|---|---|---|
+| ff, 125 C, 1.62 V | fast | 0.155 | 0.151 |
+| ff, 125 C, 1.62 V | low-noise | 0.157 | 0.152 |
+| ss, -40 C, 1.98 V | fast | 0.163 | 0.156 |
+| ss, -40 C, 1.98 V | low-noise | 0.163 | 0.155 |
+| tt (first cut) | fast | 0.159 | |
+| tt (first cut) | low-noise | 0.161 | |
 
-With a tap of 0.135 to 0.144 VDD the range is about 34 mV at the weakest crossing and one step is
-0.72 mV at the strongest, so the ladder reaches 30 mV with margin and the half-step raise leaves
-about 0.36 mV of quantisation error either way.
+The top of the ladder is 0.219 V at ff, 125 C, 1.62 V and 0.285 V at ss, -40 C, 1.98 V (the dac
+bench of `make crossings`), 0.135 to 0.144 of VDD. The range is then about 34 mV at the weakest
+crossing (0.155 times 0.219 V) and one step 0.73 mV at the strongest (0.163 times 4.46 mV), so the
+ladder reaches 30 mV with margin and the half-step raise leaves about 0.36 mV of quantisation error
+either way. The gain over the lower half of the ladder is 3 to 5 % below the gain over the whole.
 
 ## Settling of the trim node
 
