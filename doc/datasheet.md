@@ -113,6 +113,41 @@ signoff/piatrim.toml offset --corner ss_cold --at lownoise=0,1 --samples 6` on t
 commit 00b3dc2). The price is the input capacitance: 154 fF at INP in reset at tt instead of 53 fF
 (benches/input_cap.sp).
 
+With the code fixed, `make rateshift` (commit 00b3dc2, extracted core, nominal devices, code 48 with
+HALF on BP, about 29 mV of trim) measures the offset under calibration conditions (inputs shorted
+to VCM through one 1 kOhm source, one enabled edge in 16) and in operation (each pin driven through
+its own 1 kOhm source, every edge enabled) and reports operation less calibration. The figures are
+the trip points of the two searches, post-processed with `python -m measure.rateshift`:
+
+| Corner | Mode | Calibration (mV) | Operation (mV) | Shift (mV) |
+|---|---|---|---|---|
+| tt | fast | -29.40 | -29.58 | -0.18 |
+| tt | low-noise | -29.35 | -29.40 | -0.05 |
+| ss_cold | fast | -29.58 | -30.39 | -0.81 |
+| ss_cold | low-noise | | | -0.33 |
+| ff_hot | fast | not obtained | -29.08 | not obtained |
+| ff_hot | low-noise | not obtained | not obtained | not obtained |
+
+The ff_hot runs (1.98 V) were cut off by machine restarts and have not been repeated; the ss_cold
+low-noise row keeps only its shift from the run's report. At ss_cold in fast mode the calibration
+search missed VALID once and the operation search three times. The shift at ss_cold is above the
+0.2 mV of the architecture's budget (stretch row calibration_shift of sweeps/sweeps.toml), and it
+stays in the pending list. Two scratch copies of the ss_cold fast-mode deck, outside the
+repository, split it:
+
+| Scratch run | Calibration (mV) | Operation (mV) | Shift (mV) |
+|---|---|---|---|
+| code 0, no HALF | 0.35 | 0.45 | +0.10 |
+| code 48 with HALF, operation's input network at one edge in 16 | | -30.25 | |
+| code 48 with HALF, operation's input network at every edge (same deck) | | -30.30 | |
+
+So the clock rate (body kick and reset time) moves the trip by 0.05 mV and the input network by
+about 0.7 mV, and the part that comes from the input network grows with the trim imbalance. The
+same operation deck gave -30.30 mV in the scratch folder and -30.39 mV in the make rateshift run, a
+spread of 0.09 mV between two runs of one deck that is not explained yet. The residual offset rows,
+which calibrate through the shorting gates and measure through the pins with mismatch at every
+corner, include this shift and are met.
+
 ## Simulator tolerance
 
 ngspice's XSPICE devices force trtol to 1 in every deck with the controller. The sign-off runs

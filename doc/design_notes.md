@@ -326,6 +326,24 @@ from schematic simulations named in each entry.
   the offset deck allowed for a calibration, because a step ran to its attempt cap; the decks now
   allow the controller's worst time to READY from the pin table.
 
+## Calibration shift from the input network
+- Failed: `make rateshift` on commit 00b3dc2 (extracted core, nominal devices, code 48 with HALF on
+  BP) shifts the offset from calibration to operation by -0.81 mV in fast mode and -0.33 mV in
+  low-noise mode at ss_cold, against the architecture's 0.2 mV. At tt the shift is -0.18 and
+  -0.05 mV.
+- Cause: the input network, not the clock rate. A scratch copy with the operation's input network
+  at the calibration's rate (one enabled edge in 16) trips at -30.25 mV against -30.30 mV at every
+  edge, so the rate accounts for 0.05 mV; the rest comes from calibration's shorting gates meeting
+  at one VCM node behind one 1 kOhm source while in operation each pin has its own 1 kOhm source.
+  The gates' charge and Miller current at each evaluation then see a different common-mode and
+  differential impedance. With code 0 and no HALF the shift is +0.10 mV, so it grows with the
+  trim imbalance that the bodies carry.
+- Fix: not made yet. Leads: a calibration input network with the operation's impedance on each
+  gate (two sources, or the shorting gates to VCM each behind its own resistance), and a run with
+  the VCM source near 0 Ohm to split the common-mode from the differential share. An exact match
+  depends on the converter's driver (a SAR drives the gates from its capacitor array's top
+  plates), which the macro cannot know, so the datasheet states the bench's source network.
+
 ## Power of the extracted core
 - Failed: the power bench gave 132.4 uW at tt on the extracted core against 100 uW, and 91.3 uW on
   the schematic, whose comparator has no wiring.
