@@ -98,13 +98,15 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
      - high
      - Tail-node reset; the same gate size and source impedance in both paths.
      - Calibration-to-operation run at tt and ss_cold with mismatch seeds.
-     - open (run recorded)
+     - the residual rows, which calibrate shorted and decide through the pins with mismatch, are met
+       at every corner (sign-off run of commit 16f2891); one code at ss_cold still shifts by
+       -0.81 mV (fast): open (pending calibration_shift)
    * - 13
      - Standard-Vt input gates stop conducting at VCM = VDD/2 at ss_cold.
      - high
      - Low-Vt transmission gates, at most 3 kOhm at ss_cold.
      - Switch resistance bench; ``macro_fast`` and the offset rows at ss_cold.
-     - met (2.82 kOhm)
+     - met (0.62 kOhm at ss_cold, sign-off run of commit 16f2891)
    * - 14
      - A model fitted at 10 and 100 mV misses the 1 mV delay at ss_cold by 20 %.
      - medium
@@ -125,7 +127,8 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
        half a step either way. The trim gain is 0.155 to 0.163 at the two binding crossings in both modes, and the tap
        is 0.135 to 0.144 of VDD.
      - ``trim_range``, ``dac_tap``; trim gain runs at the crossings
-     - fixed; range open
+     - fixed; trim range met at every corner in both modes, at most 0.45 mV (sign-off run of commit
+       16f2891)
    * - S2
      - The plan did not say whether the trimmed body stays driven after READY; a held body would
        drift by 1.5 mV in 0.6 ms at 125 C.
@@ -196,8 +199,8 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
        4/0.15 um, 3.5 % at 4/0.5 um, ss_cold).
      - Slow ramps at ss_cold trip at 0.05 mV in both input networks; ``residual_offset_fast`` and
        ``residual_offset_lownoise`` at ss_cold
-     - fixed; six samples at ss_cold within 0.61 mV (fast) and 0.45 mV (low-noise), `signoff sim` of
-       the circuits of commit 00b3dc2
+     - fixed; six samples at ss_cold within 0.61 mV (fast) and 0.45 mV (low-noise), and every
+       corner within these, in the sign-off run of commit 16f2891
    * - C2
      - Low-noise decisions do not follow a +-2 mV staircase at reltol 3e-4; XSPICE forces trtol 1.
      - high

@@ -73,31 +73,33 @@ Between votes and after READY it does not switch.
 
 The core (comparator, side-select switches and hold capacitors) is drawn, and every bench of the
 sign-off simulates its extracted netlist; the other blocks are schematics with junction areas and
-estimated wire loads. Noise figures are estimates from .noise. "Sign-off run" is the whole `signoff
-run signoff/piatrim.toml` of commit 09260d8 on this 8-thread machine. Its offset figures are
-re-read from the run's raw files with the ramps split at the jumps between them (commit dd25e24),
-which changed only the samples whose trip lay outside the fine ramp. Rows not met stand in
-`signoff/pending` with their figures.
+estimated wire loads. Noise figures are estimates from .noise. "Sign-off run" is `.ci/run` of
+commit 16f2891 on a clean clone with an empty HOME on this 8-thread machine, which ran `signoff run`
+on both configurations (SIGNOFF OPEN for piatrim with only the rows of `signoff/pending` failing,
+SIGNOFF PASS for piatrim_core). Rows not met stand in `signoff/pending` with their figures.
 
 | Row | Limit | Figure | View | Source run | State |
 |---|---|---|---|---|---|
-| Residual offset after trim, fast, 6 samples a corner | 1.5 mV | tt at most 1.36, ff_hot at most 1.15; ss_cold 3.42, 9.54, 7.43, 6.58, 2.57 and 0.94 | extracted core | sign-off run | open |
-| Residual offset after trim, low-noise | 1.5 mV | tt at most 0.55, ff_hot at most 0.55; ss_cold 0.75, 2.51, 2.51, 1.99, 0.95 and 0.05 | extracted core | sign-off run | open |
-| Trim range, +-30 mV added | 1.5 mV | at most 0.55 (ff_hot, fast, -30 mV) over all 12 runs | extracted core | sign-off run | met |
-| Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.83 ss_cold, 1.12 tt, 0.90 ff_hot | extracted core | sign-off run | met |
-| Low-noise noise (estimate) | 0.4 mV rms | 0.25 tt, 0.24 ss_cold, 0.29 ff_hot | extracted core | sign-off run | met |
-| Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.50 tt, 0.40 ss_cold, 0.64 ff_hot | extracted core | sign-off run | met |
-| Power, fast, 200 MHz, tt | 100 uW | 132.4 uW (91.3 uW on the schematic, which has no wiring in the comparator) | extracted core | sign-off run; `signoff sim signoff/piatrim.toml power --corner tt --schematic` | open |
+| Residual offset after trim, fast, 6 samples a corner | 1.5 mV | at most 0.36 tt, 0.35 ff_hot, 0.61 ss_cold | extracted core | sign-off run | met |
+| Residual offset after trim, low-noise, 6 samples a corner | 1.5 mV | at most 0.45 tt, 0.35 ff_hot, 0.45 ss_cold | extracted core | sign-off run | met |
+| Trim range, +-30 mV added | 1.5 mV | at most 0.45 (ff_hot, fast, -30 mV) over all 12 runs | extracted core | sign-off run | met |
+| Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.78 ss_cold, 1.09 tt, 0.88 ff_hot | extracted core | sign-off run | met |
+| Low-noise noise (estimate) | 0.4 mV rms | 0.24 tt, 0.22 ss_cold, 0.29 ff_hot | extracted core | sign-off run | met |
+| Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.46 tt, 0.35 ss_cold, 0.60 ff_hot | extracted core | sign-off run | met |
+| Power, fast, 200 MHz, tt | 100 uW | 120.6 uW (91.4 uW on the schematic, which has no wiring in the comparator) | extracted core | sign-off run; the schematic figure from the power attempts in the design notes | open after three recorded attempts |
 | Whole macro, mode change at tt (MODE rises 1 us before CLK slows) | 0 errors | 0 of 382 | extracted core | sign-off run | met |
 | Whole macro, 20 mV added, each mode | 0 errors | 0 of 101 at tt, ss_cold and ff_hot in both modes | extracted core | sign-off run | met |
-| Pre-trim offset sigma, 20 samples at tt (reported) | | 12.7 mV fast, 12.5 mV low-noise | extracted core | sign-off run | reported |
+| Pre-trim offset sigma, 20 samples at tt (reported) | | 6.7 mV fast, 7.9 mV low-noise | extracted core | sign-off run | reported |
 | VALID after the decision, missing or wrong, +-1 mV about the trip | 0 | 0 at every corner | extracted core | sign-off run | met |
-| Trim node settling, worst vote | 0.25 LSB | 0.135 LSB at ss_cold | extracted core | sign-off run | met |
-| Input gate resistance at VCM, ss_cold | 3 kOhm | 2.82 kOhm | schematic | sign-off run | met |
+| Trim node settling, worst vote | 0.25 LSB | 0.136 LSB at ss_cold | extracted core | sign-off run | met |
+| Input gate resistance at VCM, ss_cold | 3 kOhm | 0.62 kOhm | schematic | sign-off run | met |
 | Top of the trim DAC | 0.3 V | 0.268 V at ff_hot | schematic | sign-off run | met |
 | Clock-rate detector delay | 4 to 14 ns | 5.73 ff_hot to 10.23 ss_cold | schematic | sign-off run | met |
-| Extracted core delay, its own configuration | 2.0 ns | 1.85 ss_cold, 1.13 tt, 0.91 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | `signoff run signoff/piatrim_core.toml` after the sign-off run | met |
-| Core area (reported) | | comparator 1266 um2, side_select 1099 um2 | layout | `make layout drc lvs pex` | reported |
+| Reset test of the logic, unknown outputs | 0 | 0 | RTL | sign-off run | met |
+| Calibration shift, one code, operation less calibration (stretch) | 0.2 mV | -0.18 fast and -0.05 low-noise at tt; -0.81 fast and -0.33 low-noise at ss_cold; ff_hot not obtained | extracted core, nominal devices | `make rateshift` on commit 00b3dc2 (datasheet) | open |
+| Input capacitance at INP in reset, tt (reported) | | 154 fF | extracted core | `signoff sim signoff/piatrim.toml input_cap --corner tt` on commit 00b3dc2 | reported |
+| Extracted core delay, its own configuration | 2.0 ns | 1.80 ss_cold, 1.10 tt, 0.89 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | sign-off run, `signoff run signoff/piatrim_core.toml` | met |
+| Core area (reported) | | comparator 1167.6 um2, side_select 1098.7 um2 | layout | sign-off run | reported |
 
 `make datasheet` writes the per-run figures of a sign-off run, its row table and its plots into
 doc/datasheet_figures.md and doc/plots/. The datasheet (doc/datasheet.md) records the layout, trim
@@ -131,33 +133,52 @@ every part of the specification not built yet.
 
 ## CPU time
 
-One sign-off run holds 117 ngspice runs. The sign-off run of commit 09260d8 took 89.5 minutes of
-the wall clock on this 8-thread machine (522 CPU-minutes), and `signoff run
-signoff/piatrim_core.toml` 2 minutes more. The times below were measured from each deck to its
-last output, eight runs at a time and one thread a run; some scratch runs shared the machine at
-low priority, so they read somewhat high. This is far over the 30-minute aim and stands in
-`signoff/pending`.
+One sign-off run holds 117 ngspice runs. `.ci/run` of commit 16f2891 on a clean clone took 73.7
+minutes of the wall clock on this 8-thread machine (486 CPU-minutes in all); the `signoff run` of
+piatrim ran its decks from 0 to 69.2 minutes, and that of piatrim_core took 2 minutes more. The
+times below are measured from each deck to its last output, eight runs at a time and one thread a
+run, with nothing else on the machine (doc/datasheet_figures.md). This is far over the 30-minute
+aim and stands in `signoff/pending`.
 
 | Bench | Runs | CPU total (min) | Longest run (min) |
 |---|---|---|---|
-| offset | 36 | 335 | 11.8 |
-| trim | 12 | 99 | 9.6 |
-| macro | 6 | 49 | 9.0 |
-| pretrim | 40 | 37 | 1.3 |
-| modeswitch | 1 | 28 | 28 |
-| valid, delay, settle, noise, dac, power, rate, switch_res | 3 each (power 1) | 21 together | 2.7 |
+| offset | 36 | 274 | 17.0 |
+| trim | 12 | 88 | 8.4 |
+| macro | 6 | 44 | 8.1 |
+| pretrim | 40 | 34 | 1.3 |
+| modeswitch | 1 | 19 | 19.3 |
+| valid, delay, settle, noise, dac, power, rate, switch_res | 3 each (power 1) | 20 together | 2.5 |
+| all | 117 | 479 | |
 
-Fast-mode calibrations cost most, about 80 time points a 5 ns cycle. Low-noise runs are held at
-reltol 1e-4 (benches/tolerance.spice), which the record in the datasheet asks for. The mode-change
-run starts after every offset, trim, pre-trim, delay, noise and power run has started (the run
-folders of commit 09260d8 show that signoff starts runs in the order of the rows of the locked
-limits file), so it ends the sign-off. It now runs its fast half at 3e-4 and switches to 1e-4 two
-fast cycles before MODE rises: 186 239 time points instead of 239 994 and 21.6 CPU-minutes on a
-loaded machine, with the same figures (0 errors in 382 decisions, READY at 2.3528 us and 14.6138 us,
-trim side 0 and code 32 in both modes). The power bench no longer calibrates (0.4 minutes instead of
-13).
-Clocking the load flip-flops or holding their clocks made no difference to a fast tt macro run
-(365 and 373 s), so they stay clocked.
+Where it goes:
+- Fast-mode runs with the controller take about 83 accepted time points a quiet 5 ns cycle (30 %
+  more rejected), set by the clock edges and the gated-clock transitions of the slice and the load
+  flip-flops; ngspice's XSPICE devices force trtol to 1, so `trtol=7` has no effect, and the
+  d_cosim controller does not collapse steps between its events.
+- The offset bench is 57 % of the CPU. Three of the six ss_cold fast-mode samples reach READY at
+  7.15 us instead of 2.35 us (155 000 saved points instead of 63 000, 15 to 17 minutes instead of
+  6): in one step the trimmed comparator sits at its trip, and in a simulation without noise it
+  then misses VALID (24 VALID edges before READY against 28) or alternates (51 edges) at every
+  vote until the step's cap of 64 attempts, about 4.8 us. This is the bound of the calibration at
+  work, well inside the 7191 cycles (36 us) of the pin table.
+- signoff starts runs in the order of the rows of the locked limits file, so the mode-change run
+  (19.3 minutes alone) starts 49.9 minutes in and ends the run. A model of the schedule from the
+  recorded run times of commit 09260d8 gave 87.1 minutes as recorded, 74.1 with the mode-change run
+  first and 80.9 with the shorter input search after READY alone; the order is fixed by the locked
+  file.
+- Settings tried on scratch copies and not adopted: gear integration took 60 % more CPU;
+  `.option bypass=1` saved about 20 % in fast mode but moved one low-noise decision (residual 0.151
+  to 0.251 mV), so it fails the convergence record.
+- Levers taken: the power bench no longer calibrates (0.5 minutes instead of 13); the mode-change
+  run holds reltol 3e-4 until two fast cycles before MODE rises and 1e-4 from there on (186 239
+  time points instead of 239 994, same figures); low-noise runs stay at 1e-4, which the
+  convergence record in the datasheet asks for. Clocking the load flip-flops or holding their
+  clocks made no difference to a fast tt macro run (365 and 373 s), so they stay clocked.
+
+With 479 CPU-minutes, 30 minutes on 8 threads would need 60 minutes of ngspice a thread even with
+perfect packing; the rows and sample counts of the locked limits file fix the runs, and the
+tolerances are at the convergence record's bound, so the aim is not met with converged settings.
+On a 2-core machine this run would take about 4 hours, over the 120-minute stop of CI.
 
 ## Repository
 

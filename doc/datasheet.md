@@ -17,7 +17,7 @@ plots are in plots/.
 | comparator | tail precharge | 0.42/0.15 um PMOS switch and 0.42/0.15 um NMOS follower | TAIL stops near VDD - Vt, 0.5 V above the pair's cut-off at ss_cold |
 | comparator | latch tail | pfet 2/0.15 um | regenerates in time at ss_cold against the extracted latch loads |
 | comparator | low-noise capacitors | nfet gate, 2/2 um a side, switched onto DIP and DIN by 0.5 um gates | longer integration in low-noise mode |
-| clock_driver | CLKCB delay | one 0.42/1.0 um pull-up | CLKCB falls 0.42 ns after CLK at tt, against the extracted first stage; the ss_cold delay stays 1.84 ns |
+| clock_driver | CLKCB delay | one 0.42/1.0 um pull-up | CLKCB falls 0.42 ns after CLK at tt, against the extracted first stage; the ss_cold delay is 1.78 ns (sign-off run of commit 16f2891) |
 | trim_dac | string | 64 units of res_high_po 2.85/1.9 um (about 360 Ohm), half unit shorted by a 40 um switch until HALF | 11 uA at tt, settling at code 48 |
 | trim_dac | upper divider | 8 segments of 0.35/16.8 um | tap at 0.135 to 0.144 VDD |
 | trim_return | binary segments | res_high_po, each bit's step of the DAC's output resistance, bypassed by 4 um switches | the grounded body sees the DAC's resistance at the same code, at 0 V |
@@ -72,8 +72,8 @@ benches/settle.sp runs the slice with the real core (well junctions, string, ret
 ss_cold, steps the trim DAC through the codes of two searches with 75 ns (15 cycles at 200 MHz)
 from each code change to the vote, and clocks the comparator at each vote. It prints the error of
 the body at each vote against the settled value (`signoff sim signoff/piatrim.toml settle --corner
-ss_cold`). The worst step is bit 4 landing on code 48: 0.135 LSB at ss_cold with the extracted core
-in the sign-off run of commit 09260d8 (0.047 at tt, 0.015 at ff_hot), against the quarter step
+ss_cold`). The worst step is bit 4 landing on code 48: 0.136 LSB at ss_cold with the extracted core
+in the sign-off run of commit 16f2891 (0.046 at tt, 0.013 at ff_hot), against the quarter step
 allowed. On the schematic core a 200 MHz clock at every edge gave 0.1183 LSB against 0.1178 LSB
 with the vote edges alone, at twice the CPU time.
 
