@@ -218,8 +218,8 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
        (extracted core).
      - body_kick bench (sweeps/); ``make rateshift``
      - body kick fixed; the shift from calibration to operation is -0.18 and -0.05 mV at tt but
-       -0.81 and -0.33 mV at ss_cold (fast, low-noise), mostly from the input network, and ff_hot was
-       lost in machine restarts: open (pending calibration_shift)
+       -0.81 and -0.33 mV at ss_cold (fast, low-noise) and -0.08 and +0.05 mV at ff_hot, mostly from
+       the differential source impedance of the input network: open (pending calibration_shift)
    * - C4
      - pw2nd (N+ to p-well) used as the well diode; the settling bench used a 12 fF stand-in.
      - medium

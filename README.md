@@ -96,7 +96,7 @@ SIGNOFF PASS for piatrim_core). Rows not met stand in `signoff/pending` with the
 | Top of the trim DAC | 0.3 V | 0.268 V at ff_hot | schematic | sign-off run | met |
 | Clock-rate detector delay | 4 to 14 ns | 5.73 ff_hot to 10.23 ss_cold | schematic | sign-off run | met |
 | Reset test of the logic, unknown outputs | 0 | 0 | RTL | sign-off run | met |
-| Calibration shift, one code, operation less calibration (stretch) | 0.2 mV | -0.18 fast and -0.05 low-noise at tt; -0.81 fast and -0.33 low-noise at ss_cold; ff_hot not obtained | extracted core, nominal devices | `make rateshift` on commit 00b3dc2 (datasheet) | open |
+| Calibration shift, one code, operation less calibration (stretch) | 0.2 mV | -0.18 fast and -0.05 low-noise at tt; -0.81 fast and -0.33 low-noise at ss_cold; -0.08 fast and +0.05 low-noise at ff_hot | extracted core, nominal devices | `make rateshift` on commit 00b3dc2, ff_hot rerun on commit bd6ebd8 (datasheet)  | open |
 | Input capacitance at INP in reset, tt (reported) | | 154 fF | extracted core | `signoff sim signoff/piatrim.toml input_cap --corner tt` on commit 00b3dc2 | reported |
 | Extracted core delay, its own configuration | 2.0 ns | 1.80 ss_cold, 1.10 tt, 0.89 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | sign-off run, `signoff run signoff/piatrim_core.toml` | met |
 | Core area (reported) | | comparator 1167.6 um2, side_select 1098.7 um2 | layout | sign-off run | reported |

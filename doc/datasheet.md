@@ -125,11 +125,13 @@ the trip points of the two searches, post-processed with `python -m measure.rate
 | tt | low-noise | -29.35 | -29.40 | -0.05 |
 | ss_cold | fast | -29.58 | -30.39 | -0.81 |
 | ss_cold | low-noise | | | -0.33 |
-| ff_hot | fast | not obtained | -29.08 | not obtained |
-| ff_hot | low-noise | not obtained | not obtained | not obtained |
+| ff_hot | fast | -29.00 | -29.08 | -0.08 |
+| ff_hot | low-noise | -29.00 | -28.95 | +0.05 |
 
-The ff_hot runs (1.98 V) were cut off by machine restarts and have not been repeated; the ss_cold
-low-noise row keeps only its shift from the run's report. At ss_cold in fast mode the calibration
+The ff_hot rows come from `signoff sim sweeps/sweeps.toml rateshift --corner ff_hot --at
+lownoise=1,0 --samples 0` on commit bd6ebd8, whose circuits are those of commit 00b3dc2, after the
+runs of `make rateshift` at ff_hot were cut off by machine restarts; the ss_cold low-noise row keeps
+only its shift from the run's report. At ss_cold in fast mode the calibration
 search missed VALID once and the operation search three times. The shift at ss_cold is above the
 0.2 mV of the architecture's budget (stretch row calibration_shift of sweeps/sweeps.toml), and it
 stays in the pending list. Two scratch copies of the ss_cold fast-mode deck, outside the
@@ -140,9 +142,19 @@ repository, split it:
 | code 0, no HALF | 0.35 | 0.45 | +0.10 |
 | code 48 with HALF, operation's input network at one edge in 16 | | -30.25 | |
 | code 48 with HALF, operation's input network at every edge (same deck) | | -30.30 | |
+| code 48 with HALF, VCM source 500 Ohm instead of 1 kOhm | -29.40 | -30.30 | -0.90 |
+| code 48 with HALF, VCM source 1 Ohm | -29.28 | -30.30 | -1.03 |
 
 So the clock rate (body kick and reset time) moves the trip by 0.05 mV and the input network by
-about 0.7 mV, and the part that comes from the input network grows with the trim imbalance. The
+about 0.7 mV, and the part that comes from the input network grows with the trim imbalance. It is
+not the common-mode impedance: with the VCM source at 500 Ohm the two gates see the 500 Ohm of
+common-mode source that they see in operation, and the shift grows to -0.90 mV; with a stiff VCM it
+is -1.03 mV. What is left is the differential impedance. The likely mechanism, which these runs do not measure
+directly: with one body raised the two input devices draw different gate charge at each evaluation; in operation the difference flows through the two
+separate 1 kOhm sources and leaves a differential voltage on the gates, while in calibration the
+gates meet at VCM through the shorting gates' resistance alone. The shift therefore depends on the
+converter's driver, which the macro cannot know (a SAR drives the gates from its capacitor array's
+top plates), and these runs use 1 kOhm on each pin. The
 same operation deck gave -30.30 mV in the scratch folder and -30.39 mV in the make rateshift run, a
 spread of 0.09 mV between two runs of one deck that is not explained yet. The residual offset rows,
 which calibrate through the shorting gates and measure through the pins with mismatch at every

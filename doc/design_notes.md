@@ -338,9 +338,14 @@ from schematic simulations named in each entry.
   The gates' charge and Miller current at each evaluation then see a different common-mode and
   differential impedance. With code 0 and no HALF the shift is +0.10 mV, so it grows with the
   trim imbalance that the bodies carry.
-- Fix: not made yet. Leads: a calibration input network with the operation's impedance on each
-  gate (two sources, or the shorting gates to VCM each behind its own resistance), and a run with
-  the VCM source near 0 Ohm to split the common-mode from the differential share. An exact match
+- Split further (scratch copies of the ss_cold fast-mode deck, commit bd6ebd8): the VCM source at
+  500 Ohm, which gives the gates the operation's common-mode source, calibrates at -29.40 mV
+  (shift -0.90 mV), and at 1 Ohm at -29.28 mV (-1.03 mV). So it is the differential impedance; the
+  likely mechanism, not measured directly, is that the trimmed pair draws different gate charge on its two sides, which two separate sources turn into
+  a differential voltage and the shorted gates do not. At ff_hot the shift is -0.08 mV (fast) and
+  +0.05 mV (low-noise).
+- Fix: not made yet. Leads: shorting each gate to VCM through its own resistance matched to the
+  converter's source, or halving the pair's gate-charge difference under trim. An exact match
   depends on the converter's driver (a SAR drives the gates from its capacitor array's top
   plates), which the macro cannot know, so the datasheet states the bench's source network.
 
