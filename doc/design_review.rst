@@ -124,8 +124,8 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
        crossings for the 0.75 mV step budget.
      - high
      - After the search the ladder is raised by half a step (HALF), so the quantisation error is about
-       half a step either way. The trim gain is 0.155 to 0.163 at the two binding crossings in both modes, and the tap
-       is 0.135 to 0.144 of VDD.
+       half a step either way. The trim gain is 0.155 to 0.163 at the two binding crossings in both
+       modes, and the tap is 0.135 to 0.144 of VDD.
      - ``trim_range``, ``dac_tap``; trim gain runs at the crossings
      - fixed; trim range met at every corner in both modes, at most 0.45 mV (sign-off run of commit
        16f2891)

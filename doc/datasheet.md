@@ -131,11 +131,10 @@ the trip points of the two searches, post-processed with `python -m measure.rate
 The ff_hot rows come from `signoff sim sweeps/sweeps.toml rateshift --corner ff_hot --at
 lownoise=1,0 --samples 0` on commit bd6ebd8, whose circuits are those of commit 00b3dc2, after the
 runs of `make rateshift` at ff_hot were cut off by machine restarts; the ss_cold low-noise row keeps
-only its shift from the run's report. At ss_cold in fast mode the calibration
-search missed VALID once and the operation search three times. The shift at ss_cold is above the
-0.2 mV of the architecture's budget (stretch row calibration_shift of sweeps/sweeps.toml), and it
-stays in the pending list. Two scratch copies of the ss_cold fast-mode deck, outside the
-repository, split it:
+only its shift from the run's report. At ss_cold in fast mode the calibration search missed VALID
+once and the operation search three times. The shift at ss_cold is above the 0.2 mV of the
+architecture's budget (stretch row calibration_shift of sweeps/sweeps.toml), and it stays in the
+pending list. Two scratch copies of the ss_cold fast-mode deck, outside the repository, split it:
 
 | Scratch run | Calibration (mV) | Operation (mV) | Shift (mV) |
 |---|---|---|---|
@@ -149,16 +148,16 @@ So the clock rate (body kick and reset time) moves the trip by 0.05 mV and the i
 about 0.7 mV, and the part that comes from the input network grows with the trim imbalance. It is
 not the common-mode impedance: with the VCM source at 500 Ohm the two gates see the 500 Ohm of
 common-mode source that they see in operation, and the shift grows to -0.90 mV; with a stiff VCM it
-is -1.03 mV. What is left is the differential impedance. The likely mechanism, which these runs do not measure
-directly: with one body raised the two input devices draw different gate charge at each evaluation; in operation the difference flows through the two
-separate 1 kOhm sources and leaves a differential voltage on the gates, while in calibration the
-gates meet at VCM through the shorting gates' resistance alone. The shift therefore depends on the
-converter's driver, which the macro cannot know (a SAR drives the gates from its capacitor array's
-top plates), and these runs use 1 kOhm on each pin. The
-same operation deck gave -30.30 mV in the scratch folder and -30.39 mV in the make rateshift run, a
-spread of 0.09 mV between two runs of one deck that is not explained yet. The residual offset rows,
-which calibrate through the shorting gates and measure through the pins with mismatch at every
-corner, include this shift and are met.
+is -1.03 mV. What is left is the differential impedance. The likely mechanism, which these runs do
+not measure directly: with one body raised the two input devices draw different gate charge at each
+evaluation; in operation the difference flows through the two separate 1 kOhm sources and leaves a
+differential voltage on the gates, while in calibration the gates meet at VCM through the shorting
+gates' resistance alone. The shift therefore depends on the converter's driver, which the macro
+cannot know (a SAR drives the gates from its capacitor array's top plates), and these runs use 1
+kOhm on each pin. The same operation deck gave -30.30 mV in the scratch folder and -30.39 mV in the
+make rateshift run, a spread of 0.09 mV between two runs of one deck that is not explained yet. The
+residual offset rows, which calibrate through the shorting gates and measure through the pins with
+mismatch at every corner, include this shift and are met.
 
 ## Simulator tolerance
 
@@ -236,6 +235,7 @@ signoff/piatrim.toml that read the same figure).
 | rate, lowest SLOWB / VDD at 200 MHz | at least 0.9 | 0.997 | 0.996 | 0.995 | 0.998 |
 | body_kick, trimmed less returned body (mV) | -1.2 to 1.2 (stretch) | 0.015 | -0.002 | 0.067 | 0.080 |
 
-Every figure meets its limit. The slowest decision is at ss, -40 C and 1.62 V with the passives
-low, 1.785 ns, against 1.84 ns at ss_cold with typical passives; the worst settling is at ff,
-125 C, 1.98 V with the passives high, where the string is slowest against the leakiest wells.
+Every figure meets its limit. The slowest decision is at ss, -40 C and 1.62 V with the passives low,
+1.785 ns, against 1.78 ns at ss_cold with typical passives (sign-off run of commit 16f2891); the
+worst settling is at ff, 125 C, 1.98 V with the passives high, where the string is slowest against
+the leakiest wells.

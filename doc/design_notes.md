@@ -331,19 +331,19 @@ from schematic simulations named in each entry.
   BP) shifts the offset from calibration to operation by -0.81 mV in fast mode and -0.33 mV in
   low-noise mode at ss_cold, against the architecture's 0.2 mV. At tt the shift is -0.18 and
   -0.05 mV.
-- Cause: the input network, not the clock rate. A scratch copy with the operation's input network
-  at the calibration's rate (one enabled edge in 16) trips at -30.25 mV against -30.30 mV at every
+- Cause: the input network, not the clock rate. A scratch copy with the operation's input network at
+  the calibration's rate (one enabled edge in 16) trips at -30.25 mV against -30.30 mV at every
   edge, so the rate accounts for 0.05 mV; the rest comes from calibration's shorting gates meeting
   at one VCM node behind one 1 kOhm source while in operation each pin has its own 1 kOhm source.
-  The gates' charge and Miller current at each evaluation then see a different common-mode and
-  differential impedance. With code 0 and no HALF the shift is +0.10 mV, so it grows with the
-  trim imbalance that the bodies carry.
+  The gates' charge and Miller current at each evaluation then see a different source impedance.
+  With code 0 and no HALF the shift is +0.10 mV, so it grows with the trim imbalance that the bodies
+  carry.
 - Split further (scratch copies of the ss_cold fast-mode deck, commit bd6ebd8): the VCM source at
-  500 Ohm, which gives the gates the operation's common-mode source, calibrates at -29.40 mV
-  (shift -0.90 mV), and at 1 Ohm at -29.28 mV (-1.03 mV). So it is the differential impedance; the
-  likely mechanism, not measured directly, is that the trimmed pair draws different gate charge on its two sides, which two separate sources turn into
-  a differential voltage and the shorted gates do not. At ff_hot the shift is -0.08 mV (fast) and
-  +0.05 mV (low-noise).
+  500 Ohm, which gives the gates the operation's common-mode source, calibrates at -29.40 mV (shift
+  -0.90 mV), and at 1 Ohm at -29.28 mV (-1.03 mV). So it is the differential impedance; the likely
+  mechanism, not measured directly, is that the trimmed pair draws different gate charge on its two
+  sides, which two separate sources turn into a differential voltage and the shorted gates do not.
+  At ff_hot the shift is -0.08 mV (fast) and +0.05 mV (low-noise).
 - Fix: not made yet. Leads: shorting each gate to VCM through its own resistance matched to the
   converter's source, or halving the pair's gate-charge difference under trim. An exact match
   depends on the converter's driver (a SAR drives the gates from its capacitor array's top
