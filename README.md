@@ -137,8 +137,11 @@ One sign-off run holds 117 ngspice runs. `.ci/run` of commit 16f2891 on a clean 
 minutes of the wall clock on this 8-thread machine (486 CPU-minutes in all); the `signoff run` of
 piatrim ran its decks from 0 to 69.2 minutes, and that of piatrim_core took 2 minutes more. The
 times below are measured from each deck to its last output, eight runs at a time and one thread a
-run, with nothing else on the machine (doc/datasheet_figures.md). This is far over the 30-minute
-aim and stands in `signoff/pending`.
+run, with nothing else on the machine (doc/datasheet_figures.md). The same `.ci/run` on a clean
+clone of commit 90ea664, whose changes after 16f2891 are documents only, took 83.9 minutes (540
+CPU-minutes of ngspice) with all 22 figures of the report the same; every bench took 5 to 15 % more
+CPU there, so the run time on this machine varies by about that much. This is far over the
+30-minute aim and stands in `signoff/pending`.
 
 | Bench | Runs | CPU total (min) | Longest run (min) |
 |---|---|---|---|
