@@ -19,6 +19,7 @@ all: rtl
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/logic.mk
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -96,6 +96,8 @@ SIGNOFF PASS for piatrim_core). Rows not met stand in `signoff/pending` with the
 | Top of the trim DAC | 0.3 V | 0.268 V at ff_hot | schematic | sign-off run | met |
 | Clock-rate detector delay | 4 to 14 ns | 5.73 ff_hot to 10.23 ss_cold | schematic | sign-off run | met |
 | Reset test of the logic, unknown outputs | 0 | 0 | RTL | sign-off run | met |
+| Logic bench around the model, failing checks | 0 | 38: READY up for 1 to 3 cycles after a CAL edge or MODE change 0 to 2 cycles before a calibration ends (23), a model error each time RST_N falls with CLK and EN high (15) | RTL and model | `make logic` on commit 42c658e | open (design notes) |
+| Residual offset on the model with decision noise, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.81 fast, 0.66 low-noise at the model's default (tt) parameters | RTL and model | `make logic` on commit 42c658e | met at tt |
 | Calibration shift, one code, operation less calibration (stretch) | 0.2 mV | -0.18 fast and -0.05 low-noise at tt; -0.81 fast and -0.33 low-noise at ss_cold; -0.08 fast and +0.05 low-noise at ff_hot | extracted core, nominal devices | `make rateshift` on commit 00b3dc2, ff_hot rerun on commit bd6ebd8 (datasheet)  | open |
 | Input capacitance at INP in reset, tt (reported) | | 154 fF | extracted core | `signoff sim signoff/piatrim.toml input_cap --corner tt` on commit 00b3dc2 | reported |
 | Extracted core delay, its own configuration | 2.0 ns | 1.80 ss_cold, 1.10 tt, 0.89 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | sign-off run, `signoff run signoff/piatrim_core.toml` | met |
@@ -116,6 +118,8 @@ gain, settling, body kick and tolerance runs with their commands.
 | `make rateshift` | offset of one trim code under calibration and under operating conditions at tt, ss_cold and ff_hot in both modes, nominal devices (SAMPLES=N adds mismatch samples; sweeps/sweeps.toml) |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges |
 | `make trimgain` | trim gain of the pair at the two binding crossings in both modes |
+| `make logic` | the reset test of cal_ctrl and the cocotb bench around the model (tests/logic/model_bench.py): pin sequences, ties, missing VALID and the residual record at tt; prints `unknown_outputs` and `failures` |
+| `.venv/bin/python -m model.residual --params FILE.json` | 1000 calibrations a mode on the model with decision noise (`--calibrations`, `--seed`); prints the 99.9th percentile and the largest residual of each mode |
 | `make test` | sets up the Python environment, runs pytest, builds the RTL and the layout, runs `signoff run` whole on both configurations, and prints `signoff/pending` |
 
 `make test` is the project's test command, and CI (`.ci/run`) installs what it uses and calls it.
@@ -194,8 +198,8 @@ On a 2-core machine this run would take about 4 hours, over the 120-minute stop 
 | benches/ | ngspice decks, one a bench, the harness shared by the whole-macro benches and the simulator tolerance by mode |
 | sweeps/ | the configuration of the runs too long for CI and of the crossings, started by make targets |
 | measure/ | Python measurements: raw files, decisions, delay, offset by input search, energy, noise |
-| tests/ | pytest tests with their inputs in tests/cases/, the controller's Icarus benches in tests/logic/, planted faults in tests/faults/ and tests/logic/ |
+| tests/ | pytest tests with their inputs in tests/cases/, the controller's Icarus benches and the cocotb bench around the model in tests/logic/, planted faults in tests/faults/ and tests/logic/ |
 | signoff/ | the two sign-off configurations, their locked rows and the pending list |
 | doc/ | design review table, design notes and the datasheet |
 
-The Python packages (numpy, matplotlib, pytest) come from PyPI into `.venv`; scipy and cocotb join them with the model and its bench.
+The Python packages (numpy, matplotlib, pytest and cocotb) come from PyPI into `.venv`; scipy joins them with the model.
