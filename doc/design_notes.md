@@ -375,3 +375,32 @@ from schematic simulations named in each entry.
   the extracted power run with that change and the CLKCB stage removed read 102.8 uW (105.4 uW with
   the CLKCB stage kept). It changes the comparator's architecture and every figure, so it needs
   its own layout and a whole sign-off run.
+
+## READY shown for a calibration that a request has overtaken
+- Failed: in the cocotb bench around the model (`make logic` on commit 42c658e), a CAL edge or a
+  MODE change 0 to 2 cycles before a calibration ended let READY rise 0 to 2 cycles after it, with
+  the TRIM of the ending calibration, and fall 1 to 3 cycles later when the restart came (13 cases,
+  both modes). MODE pulses of 0.2 to 8 ns at the same moments did the same in 10 of 96 cases. A
+  converter that waits for READY after its CAL edge takes this pulse for the new calibration, and
+  the inputs are shorted under its next conversion.
+- Cause: the request reaches the sequence through two synchronising flip-flops, and the last step
+  sets DONE in the meantime, so READY follows DONE on the next falling edge before the restart
+  clears it.
+- Fix: open. `ready <= done && (ready || !wake)` holds READY low while a request is pending and
+  leaves its fall as it is, and `clk_on` must then also stay high while DONE is set and READY is
+  not: without that term a MODE pulse that ends before it is synchronised leaves READY low with
+  the clock stopped, which the bench's MODE pulse cases show. Tried in a scratch copy, the two
+  lines cleared all 23 cases, and the Icarus bench (36 cases) and the reset test still passed. The
+  asynchronous request then reaches the READY flip-flop, which the controller's timing
+  constraints must allow for.
+
+## RST_N cuts an evaluation short
+- Failed: in the same bench, RST_N falling while CLK and EN were high (after READY, or at the
+  enabled edge of a vote) counted a model error each time (15 cases, both modes).
+- Cause: EN is reset asynchronously with the rest of the controller, and clock_driver gates CLK
+  with EN (a NAND into the CLKC inverter), so CLKC falls inside its high phase and the decision in
+  flight is cut off.
+- Fix: open. EN cleared on the next falling edge by a flip-flop of its own, without the
+  asynchronous reset, cleared the 15 cases in a scratch copy. EN is then unknown for up to half a
+  cycle after power-up, which d_cosim would see, and the Icarus bench counts that half cycle as one
+  more vote in its first case.
