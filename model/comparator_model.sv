@@ -2,9 +2,13 @@
 `timescale 1ns / 1ps
 
 module comparator_model #(
-    // DECISION DELAY, CLK PIN TO OUTP: delay = DELAY_NS - TAU_NS * ln(|v| / 1 mV)
+    // DECISION DELAY, CLK PIN TO OUTP
+    // fast:      delay = DELAY_FAST_NS - TAU_FAST_NS * ln(u(|v|) / u(1 mV))
+    //            u(v) = v / (1 + v / KNEE_FAST_MV), the imbalance handed to the latch
+    // low-noise: delay = DELAY_LOWNOISE_NS - TAU_LOWNOISE_NS * ln(|v| / 1 mV)
     parameter real DELAY_FAST_NS = 1.09,
     parameter real TAU_FAST_NS = 0.12,
+    parameter real KNEE_FAST_MV = 1.0e4,     // 10 V leaves the plain logarithm
     parameter real DELAY_LOWNOISE_NS = 3.0,
     parameter real TAU_LOWNOISE_NS = 0.4,
     parameter real DELAY_MIN_NS = 0.3,       // floor at large overdrive
@@ -141,12 +145,16 @@ module comparator_model #(
     return offset_mv + shift + kick + 1000.0 * gain * (body_p_target - body_n_target);
   endfunction
 
+  function automatic real imbalance_mv(input real magnitude);
+    return magnitude / (1.0 + magnitude / KNEE_FAST_MV);
+  endfunction
+
   function automatic real delay_ns(input real input_mv);
     real delay, magnitude;
     magnitude = input_mv < 0.0 ? -input_mv : input_mv;
     if (magnitude < 1.0e-9) magnitude = 1.0e-9;
     delay = lp ? DELAY_LOWNOISE_NS - TAU_LOWNOISE_NS * $ln(magnitude)
-               : DELAY_FAST_NS - TAU_FAST_NS * $ln(magnitude);
+               : DELAY_FAST_NS - TAU_FAST_NS * $ln(imbalance_mv(magnitude) / imbalance_mv(1.0));
     return delay < DELAY_MIN_NS ? DELAY_MIN_NS : delay;
   endfunction
 

@@ -4,6 +4,7 @@
 module piatrim_model #(
     parameter real DELAY_FAST_NS = 1.09,
     parameter real TAU_FAST_NS = 0.12,
+    parameter real KNEE_FAST_MV = 1.0e4,
     parameter real DELAY_LOWNOISE_NS = 3.0,
     parameter real TAU_LOWNOISE_NS = 0.4,
     parameter real NOISE_FAST_MV = 0.46,
@@ -74,6 +75,7 @@ module piatrim_model #(
   comparator_model #(
       .DELAY_FAST_NS     (DELAY_FAST_NS),
       .TAU_FAST_NS       (TAU_FAST_NS),
+      .KNEE_FAST_MV      (KNEE_FAST_MV),
       .DELAY_LOWNOISE_NS (DELAY_LOWNOISE_NS),
       .TAU_LOWNOISE_NS   (TAU_LOWNOISE_NS),
       .NOISE_FAST_MV     (NOISE_FAST_MV),
