@@ -147,9 +147,9 @@ def figures_power(folder, vdd, cycles=40):
     return {"fast_uw": watts * 1e6}
 
 
-def staircase_trip(folder, vdd):
-    """Trip point from the fine staircase of the delay and valid decks."""
-    staircase = Run(os.path.join(folder, "staircase.raw"), vdd, vdiff=("inps", "inns"))
+def staircase_trip(folder, vdd, name="staircase.raw"):
+    """Trip point from the fine staircase of the delay, valid and model decks."""
+    staircase = Run(os.path.join(folder, name), vdd, vdiff=("inps", "inns"))
     return trip_point(*with_valid(staircase.decisions(STAIRCASE_START, None)))
 
 
