@@ -20,6 +20,7 @@ all: rtl
 include mk/rtl.mk
 include mk/layout.mk
 include mk/logic.mk
+include mk/model.mk
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
