@@ -239,3 +239,87 @@ Every figure meets its limit. The slowest decision is at ss, -40 C and 1.62 V wi
 1.785 ns, against 1.78 ns at ss_cold with typical passives (sign-off run of commit 16f2891); the
 worst settling is at ff, 125 C, 1.98 V with the passives high, where the string is slowest against
 the leakiest wells.
+
+## Real-number model
+
+model/ holds a real-number model of the macro in SystemVerilog: comparator_model.sv (input short,
+trim path, body settling, decision noise, delay against overdrive, calibration shift and body kick),
+rate_detect_model.sv, and piatrim_model.sv around rtl/cal_ctrl.sv. The model bench (`signoff sim
+signoff/piatrim.toml model --corner C`, or `make model` for the three corners) fits the model's
+parameters at each corner to block runs on the circuits of the other benches, with the extracted
+core, and writes them to model_params.json in its run folder.
+
+The block runs are benches/model_fit.sp and benches/noise.sp. The first drives the slice through
+the 1 kOhm sources and the input gates with the load flip-flops on its outputs, as benches/delay.sp
+does:
+- the trip with both bodies grounded, from staircases of 1, 0.1 and 0.02 mV steps;
+- the fast-mode delay, CLK to OUTP and OUTN at 200 MHz, at 0.3, 1, 3 and 10 mV either side of that
+  trip, two decisions of each sign;
+- the trip with BP on code 32 of the DAC, from staircases of 1 and 0.1 mV steps, and the DAC tap;
+- the low-noise delay at 25 MHz and reltol 1e-4, at 1, 3 and 10 mV either side of the fast-mode
+  trip, one decision of each sign.
+
+Each delay is the mean of the two signs, which cancels a small error in the trip (the decisions
+within about 0.04 mV of the trip at ss_cold take longer than the clock's high phase, so the
+staircases find it to a few hundredths of a millivolt). The trim gain is the shift of the trip
+divided by the change of BP less BN at the clock edges, so the body kick in both runs drops out.
+
+| Parameter | Source |
+|---|---|
+| DELAY_FAST_NS, TAU_FAST_NS, KNEE_FAST_MV | the fast-mode law through the delays at 0.3, 3 and 10 mV; the 1 mV delay is kept for the check |
+| DELAY_LOWNOISE_NS, TAU_LOWNOISE_NS | the low-noise law, least squares through the delays at 1, 3 and 10 mV |
+| NOISE_FAST_MV, NOISE_LOWNOISE_MV | benches/noise.sp and measure/noise.py |
+| TAP_V, TRIM_GAIN_FAST | the trip search with BP on code 32 |
+| TRIM_GAIN_LOWNOISE | TRIM_GAIN_FAST, because the two modes agree within 1 % in the trim gain table above |
+| TAU_TRIM_NS | 75 ns / ln(16 / e), with e the worst settling error in LSB of the settling section |
+| SHIFT_FAST_MV, KICK_FAST_MV | the kick is the trim gain times the body kick of the body kick table, and the shift is the fast-mode calibration shift less that kick, because the shift was measured at every edge and holds the kick |
+| SHIFT_LOWNOISE_MV, KICK_LOWNOISE_MV | the low-noise calibration shift, and no kick, because the body kick was recorded in fast mode only |
+| RATE_DELAY_NS, RATE_HOLD_NS | the clock-rate detector table |
+
+model/measured.toml holds the recorded figures and names the run that made each. The model itself
+then runs in Icarus (model/tb/delay_tb.sv with the fitted parameters and no noise): it calibrates,
+and eight fast-mode decisions alternate 1 mV either side of its trip. The row model_delay compares
+that delay with the transistors' at 1 mV, which the fit never uses. Last, `python -m
+model.residual` runs 1000 calibrations a mode on the fitted model with seed 7.
+
+The fast-mode law is delay = DELAY_FAST_NS - TAU_FAST_NS ln(u(|v|) / u(1 mV)), with the latch's
+starting imbalance u(v) = v / (1 + v / KNEE_FAST_MV). At tt and ff_hot the three points lie on a
+logarithm and the knee stays at the top of its range (10 V), while at ss_cold the slope halves
+between 3 and 10 mV (design notes, section "Fast-mode delay bends at ss_cold"). The figures below
+come from `signoff sim signoff/piatrim.toml model --corner tt,ss_cold,ff_hot -j 2` on commit
+4d29d73, whose circuits are those of commit 00b3dc2.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Fast-mode delay at 0.3 / 1 / 3 / 10 mV (ns) | 1.148 / 1.085 / 1.024 / 0.955 | 2.148 / 1.782 / 1.554 / 1.387 | 0.912 / 0.879 / 0.848 / 0.812 |
+| Model at 1 mV (ns) | 1.083 | 1.803 | 0.878 |
+| Model against transistors at 1 mV (row model_delay, at most 15 %) | 0.18 % | 1.16 % | 0.07 % |
+| DELAY_FAST_NS, TAU_FAST_NS (ns), KNEE_FAST_MV | 1.083, 0.0549, 1e4 | 1.803, 0.327, 3.99 | 0.878, 0.0284, 1e4 |
+| Low-noise delay at 1 / 3 / 10 mV (ns) | 1.860 / 1.785 / 1.675 | 2.441 / 2.357 / 2.229 | 1.756 / 1.674 / 1.569 |
+| DELAY_LOWNOISE_NS, TAU_LOWNOISE_NS (ns) | 1.864, 0.0802 | 2.447, 0.0925 | 1.758, 0.0812 |
+| Noise, fast / low-noise (mV rms) | 0.459 / 0.242 | 0.353 / 0.218 | 0.596 / 0.289 |
+| Trip, bodies grounded (mV) | 0.38 | 0.35 | 0.40 |
+| Trim gain | 0.155 | 0.171 | 0.144 |
+| DAC tap (V) | 0.251 | 0.233 | 0.267 |
+| Trim step (mV) | 0.607 | 0.622 | 0.601 |
+| TAU_TRIM_NS | 12.8 | 15.7 | 10.6 |
+| Residual on the model, 99.9th percentile, fast / low-noise (mV) | 0.71 / 0.61 | 1.28 / 0.90 | 0.76 / 0.65 |
+| Largest residual on the model, fast / low-noise (mV) | 0.78 / 0.65 | 1.31 / 1.00 | 0.79 / 0.72 |
+| CPU of the bench (minutes) | 3.0 | 3.0 | 2.9 |
+
+The fast-mode delays at 1 mV match the delay row of the sign-off run within 2 ps (1.086, 1.783
+and 0.880 ns there, the worse sign). As a check of the trim gain, benches/trim_gain.sp with ideal
+sources on the bodies gave 0.153 at tt and 0.168 at ss_cold between 0 and 0.15 V (`signoff sim
+sweeps/sweeps.toml trim_gain --corner tt,ss_cold --at lownoise=0`), within 2 % of the figures
+above, where BP sits about 0.12 V up on the DAC.
+
+The low-noise delay is measured at 25 MHz after a full reset. At 200 MHz in low-noise mode the
+reset phase does not recharge the low-noise capacitors and decisions come faster (design notes,
+section "Low-noise decisions finish at 200 MHz"), so the low-noise law holds for the low-noise
+clock.
+
+The bench measures its CPU time itself, its own process and the simulators it ran, and the table's
+figures come from two corners at a time on a machine shared with other work; an earlier run of the
+same decks took 3.1 to 3.8 minutes a corner. At ss_cold the low-noise runs take about 21 seconds of
+it, the noise bench 50 and the rest of the block runs about 100, and the model's delay check and
+the 1000 calibrations a mode about 10 seconds together.

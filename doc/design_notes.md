@@ -404,3 +404,19 @@ from schematic simulations named in each entry.
   asynchronous reset, cleared the 15 cases in a scratch copy. EN is then unknown for up to half a
   cycle after power-up, which d_cosim would see, and the Icarus bench counts that half cycle as one
   more vote in its first case.
+
+## Fast-mode delay bends at ss_cold
+- Failed: the model's first-cut law, delay = DELAY_FAST_NS - TAU_FAST_NS ln(|v| / 1 mV), fitted by
+  least squares to the transistors' delays at 0.3, 3 and 10 mV beyond the trip (model bench,
+  extracted core), gave 1.859 ns at 1 mV at ss_cold against 1.782 ns, 4.3 % high. The slope fell
+  from 0.258 ns per e-fold of overdrive between 0.3 and 3 mV to 0.139 ns between 3 and 10 mV. At tt
+  and ff_hot the two slopes agree within 11 % (0.054 and 0.057 ns, 0.028 and 0.030 ns), and the
+  same law is 0.2 % and 0.07 % off at 1 mV.
+- Cause: the latch regenerates from the imbalance that the first stage hands it, and at ss_cold
+  that imbalance stops growing with the input above a few millivolts. The fit puts the knee at
+  4.0 mV.
+- Fix: the fast-mode law takes the imbalance u(v) = v / (1 + v / KNEE_FAST_MV) in place of v, and
+  the three points fix DELAY_FAST_NS, TAU_FAST_NS and KNEE_FAST_MV. It gives 1.803 ns at 1 mV at
+  ss_cold (1.16 %), and at tt and ff_hot the knee stays at the top of its range, 10 V, which is the
+  first-cut logarithm (0.18 % and 0.07 %). The low-noise law keeps the first-cut form, whose two
+  parameters meet the delays at 1, 3 and 10 mV within 0.5 % at every corner.
