@@ -98,6 +98,8 @@ SIGNOFF PASS for piatrim_core). Rows not met stand in `signoff/pending` with the
 | Reset test of the logic, unknown outputs | 0 | 0 | RTL | sign-off run | met |
 | Logic bench around the model, failing checks | 0 | 38: READY up for 1 to 3 cycles after a CAL edge or MODE change 0 to 2 cycles before a calibration ends (23), a model error each time RST_N falls with CLK and EN high (15) | RTL and model | `make logic` on commit 42c658e | open (design notes) |
 | Residual offset on the model with decision noise, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.81 fast, 0.66 low-noise at the model's default (tt) parameters | RTL and model | `make logic` on commit 42c658e | met at tt |
+| Model's fast-mode delay at 1 mV against the transistors' | 15 % | 0.18 tt, 1.16 ss_cold, 0.07 ff_hot | extracted core and model | model bench, `signoff sim signoff/piatrim.toml model` on commit 4d29d73 (datasheet) | met |
+| Residual offset on the model fitted at each corner, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.71 fast and 0.61 low-noise at tt, 1.28 and 0.90 at ss_cold, 0.76 and 0.65 at ff_hot | extracted core and model | the same run | met |
 | Calibration shift, one code, operation less calibration (stretch) | 0.2 mV | -0.18 fast and -0.05 low-noise at tt; -0.81 fast and -0.33 low-noise at ss_cold; -0.08 fast and +0.05 low-noise at ff_hot | extracted core, nominal devices | `make rateshift` on commit 00b3dc2, ff_hot rerun on commit bd6ebd8 (datasheet)  | open |
 | Input capacitance at INP in reset, tt (reported) | | 154 fF | extracted core | `signoff sim signoff/piatrim.toml input_cap --corner tt` on commit 00b3dc2 | reported |
 | Extracted core delay, its own configuration | 2.0 ns | 1.80 ss_cold, 1.10 tt, 0.89 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | sign-off run, `signoff run signoff/piatrim_core.toml` | met |
@@ -119,6 +121,7 @@ gain, settling, body kick and tolerance runs with their commands.
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges |
 | `make trimgain` | trim gain of the pair at the two binding crossings in both modes |
 | `make logic` | the reset test of cal_ctrl and the cocotb bench around the model (tests/logic/model_bench.py): pin sequences, ties, missing VALID and the residual record at tt; prints `unknown_outputs` and `failures` |
+| `make model` | the model bench at tt, ss_cold and ff_hot: block runs of the extracted core, the model's parameters fitted to them (model_params.json in each run folder), the model's delay against the transistors' at 1 mV and its residual over 1000 calibrations a mode |
 | `.venv/bin/python -m model.residual --params FILE.json` | 1000 calibrations a mode on the model with decision noise (`--calibrations`, `--seed`); prints the 99.9th percentile and the largest residual of each mode |
 | `make test` | sets up the Python environment, runs pytest, builds the RTL and the layout, runs `signoff run` whole on both configurations, and prints `signoff/pending` |
 
@@ -156,6 +159,9 @@ CPU there, so the run time on this machine varies by about that much. This is fa
 | modeswitch | 1 | 19 | 19.3 |
 | valid, delay, settle, noise, dac, power, rate, switch_res | 3 each (power 1) | 20 together | 2.5 |
 | all | 117 | 479 | |
+
+The model bench came after that run and adds about 3 CPU-minutes a corner (datasheet, section
+Real-number model).
 
 Where it goes:
 - Fast-mode runs with the controller take about 83 accepted time points a quiet 5 ns cycle (30 %
@@ -195,6 +201,7 @@ On a 2-core machine this run would take about 4 hours, over the 120-minute stop 
 | models/ | the p-well to deep n-well junction, the kit's parameters without the series resistance that ngspice cannot resolve |
 | layout/ | the Magic Tcl script of the core and the script of its plot |
 | rtl/ | cal_ctrl.sv, the calibration controller |
+| model/ | the real-number model of the macro, its fit to block runs (fit.py), the figures it takes from recorded runs (measured.toml) and its benches |
 | benches/ | ngspice decks, one a bench, the harness shared by the whole-macro benches and the simulator tolerance by mode |
 | sweeps/ | the configuration of the runs too long for CI and of the crossings, started by make targets |
 | measure/ | Python measurements: raw files, decisions, delay, offset by input search, energy, noise |
