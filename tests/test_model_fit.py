@@ -185,6 +185,48 @@ def test_alternation_needs_both_signs(tmp_path):
         model_blocks.alternation(tmp_path / "run.raw", 1.8)
 
 
+def staircase_raw(path, trip, body_p, body_n=0.004, start=-1e-3, step=0.1e-3, count=24,
+                  period=5e-9, vdd=1.8):
+    """A rising staircase about trip with a decision and VALID every cycle, and both bodies."""
+    time = np.linspace(0, count * period, count * 200 + 1)
+    cycle = np.floor(time / period).astype(int)
+    phase = time - cycle * period
+    clock = np.where((phase > 0.5e-9) & (phase < 3e-9), vdd, 0.0)
+    inputs = start + step * np.floor(time / period + 0.25)
+    held = start + step * cycle
+    outp = np.where(phase > 1.5e-9, held > trip, (held - step) > trip) * vdd
+    valid = np.where((phase > 1.6e-9) & (phase < 3e-9), vdd, 0.0)
+    vectors = {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": vdd - outp,
+               "v(valid)": valid, "v(inps)": 0.9 + inputs, "v(inns)": np.full_like(time, 0.9),
+               "v(xslice.xcore.bp)": np.full_like(time, body_p),
+               "v(xslice.xcore.bn)": np.full_like(time, body_n),
+               "v(xslice.xdac.vtap)": np.full_like(time, 0.25)}
+    write(path, vectors)
+
+
+def test_trim_gain_from_the_trip_shift_over_the_body_step(tmp_path):
+    staircase_raw(tmp_path / "staircase.raw", 0.35e-3, body_p=0.004)
+    staircase_raw(tmp_path / "trim.raw", -19.65e-3, body_p=0.129, start=-21e-3)
+    for index, amplitude in enumerate((0.3e-3, 1e-3, 3e-3, 10e-3)):
+        alternating_raw(tmp_path / f"fast_{index}.raw", [1.2e-9, 1.0e-9] * 2, amplitude)
+    for index, amplitude in enumerate((1e-3, 3e-3, 10e-3)):
+        alternating_raw(tmp_path / f"lownoise_{index}.raw", [1.9e-9, 1.8e-9], amplitude)
+    figures = model_blocks.figures(tmp_path, 1.8)
+    assert figures["trip_mv"] == pytest.approx(0.35, abs=0.051)
+    assert figures["trip_trimmed_mv"] == pytest.approx(-19.65, abs=0.051)
+    assert figures["body_v"] == pytest.approx(0.125)
+    assert figures["trim_gain"] == pytest.approx(0.16, rel=0.01)
+    assert figures["tap_v"] == pytest.approx(0.25)
+    assert [run.amplitude for run in figures["fast"]] == pytest.approx([0.3e-3, 1e-3, 3e-3, 10e-3])
+
+
+def test_trim_gain_needs_the_body_raised(tmp_path):
+    staircase_raw(tmp_path / "staircase.raw", 0.35e-3, body_p=0.004)
+    staircase_raw(tmp_path / "trim.raw", 0.35e-3, body_p=0.004)
+    with pytest.raises(MeasurementError):
+        model_blocks.figures(tmp_path, 1.8)
+
+
 # DECKS
 
 def test_compose_takes_supplied_cells_and_keeps_levels(tmp_path):
