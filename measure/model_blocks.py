@@ -61,7 +61,9 @@ def figures(folder, vdd):
     trip = staircase_trip(folder, vdd)
     trip_trimmed = staircase_trip(folder, vdd, "trim.raw")
     body = body_difference(trimmed, vdd) - body_difference(base, vdd)
-    if body < 0.05:
+    # Below a few millivolts the trip moves by a few steps of the fine staircase only, and the
+    # body was never driven
+    if body < 0.005:
         raise MeasurementError(f"{trimmed}: BP is only {body * 1e3:.1f} mV above its grounded level")
     tap = Run(trimmed, vdd)["xslice.xdac.vtap"]
     return {
