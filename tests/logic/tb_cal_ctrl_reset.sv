@@ -63,12 +63,16 @@ module tb_cal_ctrl_reset;
     count += int'($isunknown(dut.done));
     count += int'($isunknown(dut.en_request));
     count += int'($isunknown(dut.vote_pending));
-    count += int'($isunknown(dut.vote_slow));
+    count += int'($isunknown(dut.vote_counts));
     count += int'($isunknown(dut.side));
     count += int'($isunknown(dut.count));
     count += int'($isunknown(dut.bit_index));
     count += int'($isunknown(dut.lead));
     count += int'($isunknown(dut.attempts));
+    count += int'($isunknown(dut.restart));
+    count += int'($isunknown(dut.step_end_after));
+    count += int'($isunknown(dut.p_ahead_after));
+    count += int'($isunknown(dut.n_ahead_after));
     return count;
   endfunction
 
