@@ -1,0 +1,5 @@
+# ROUTED CONTROLLER
+.PHONY: flow
+
+flow:
+	bash flow/run.sh

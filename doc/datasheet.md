@@ -211,6 +211,49 @@ The delay sits between the 2.5 ns low phase of the fast clock and the 20 ns of t
 with a factor of at least 2 each way, and the pin table asks for a low phase of at least 12 ns in
 low-noise mode.
 
+## Controller layout
+
+cal_ctrl is placed and routed by the stock OpenROAD flow on the kit's sky130hd cells (`make flow`,
+flow/config.mk and flow/constraints.sdc). The flow repairs timing at both library corners below.
+Once routed, each corner is timed alone in its own OpenROAD session, with parasitics that OpenRCX
+extracts using the kit's rules for that corner and a 5 % derate on cells and nets, early and late.
+
+| Corner | Liberty | Parasitics | Reason |
+|---|---|---|---|
+| slow | ss_n40C_1v60 | rules.openrcx.sky130A.max.calibre | 1.60 V is the nearest view at or below the 1.62 V of the range, and at that supply the cells are slower cold than hot: ss_100C_1v60 leaves 0.223 ns of setup slack on the same layout |
+| fast | ff_n40C_1v95 | rules.openrcx.sky130A.min.calibre | 1.95 V is the highest view within the range (the kit has none at 1.98 V), and at that supply the cells are faster cold than hot: ff_100C_1v95 leaves 0.185 ns of hold slack |
+
+The kit's views stop at 100 C. At 1.60 V the 100 C view is faster than the -40 C one, and at 1.95 V
+it is slower, so at both ends heat moves away from the binding corner, and 125 C is taken not to
+bind.
+
+Time zero is the macro's CLK pin: the controller's clock arrives through the kit clock gate, which
+the constraints give as the driver of the clk port. Every port has a budget.
+
+| Port | Budget | Source |
+|---|---|---|
+| clk | 5.0 ns period | fast mode |
+| outp | settles 0 to 2.0 ns after the enabled edge | delay row |
+| valid | clock of the decision flag, whose paths into clk have 3.0 ns (set_max_delay, latencies kept) | delay row |
+| slow_clock | changes 0.5 to 1.1 ns after the edge that reads it | rate bench, 0.52 ns hold at ff_hot and 1.08 ns at ss_cold |
+| cal | clock of the wake-up request, whose paths into clk have 5.0 ns | two-stage synchroniser |
+| rst_n, mode | asynchronous, no hold check | two-stage synchronisers |
+| en | settled 0.3 ns before CLK rises | NAND of the clock driver |
+| clk_on | settled 0.4 ns before CLK rises | setup of the clock gate's latch at the slow corner |
+| ready, trim | settled 0.3 ns before CLK rises | setup of a converter flip-flop at the slow corner |
+| short_in, lp, code, half, selp, seln, gndp, gndn | settled within the cycle | the trim path has 15 cycles |
+
+The figures below are from `signoff sim signoff/piatrim.toml flow`, which took 4.0 and 4.4 minutes
+on two cores (5.3 and 5.9 CPU-minutes) in two runs with the same figures. The layout holds 67
+flip-flops and 654 cells without fill and tap cells (6216 um2) on a 119.3 x 119.3 um die. Routing,
+the KLayout rules of the flow, the antenna check, check_setup and the slew, capacitance and fanout
+limits found no violation at either corner.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack (ns) | 0.107 (EN) | 1.511 |
+| Hold slack (ns) | 0.571 | 0.172 |
+
 ## Crossings
 
 `make crossings` runs the shortest bench of each block at the four crossings of the specification's

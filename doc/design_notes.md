@@ -420,3 +420,66 @@ from schematic simulations named in each entry.
   ss_cold (1.16 %), and at tt and ff_hot the knee stays at the top of its range, 10 V, which is the
   first-cut logarithm (0.18 % and 0.07 %). The low-noise law keeps the first-cut form, whose two
   parameters meet the delays at 1, 3 and 10 mV within 0.5 % at every corner.
+
+## Vote read half a cycle after the flag copy
+- Failed: the first run of cal_ctrl through the stock OpenROAD flow (sky130hd, clk at 5 ns,
+  ss_n40C_1v60, 5 % derate) gave -2.30 ns of setup slack, from flag_copy through the vote logic
+  into SELN.
+- Cause: flag_copy was taken on the falling edge before the enabled edge, so the timer gave the
+  vote half a period, and the lead was incremented and compared with its limit in the cycle of the
+  vote itself.
+- Fix: flag_copy is taken on the rising edge at count 14, while EN is still low, and the step end
+  and the sign of the lead after each outcome of the vote are registered in the cycles between
+  votes (LEAD FLAGS in rtl/cal_ctrl.sv).
+
+## Vote logic too deep behind VALID
+- Failed: with those changes the worst path ran from valid_flag through five stages into
+  bit_index, -0.59 ns against the 3.0 ns that a decision at 2.0 ns leaves of the cycle.
+- Cause: at ss_n40C_1v60 a sky130hd stage takes 0.3 to 0.8 ns, and the decision flag and OUTP
+  entered the next-state logic near its start.
+- Fix: the next state is worked out for each outcome (OUTP high, OUTP low, no counted decision)
+  from registers only, and the decision picks one of the three at the flip-flops.
+
+## Synthesis rebuilt the pick as flip-flop enables
+- Failed: with the three outcomes on kept wires, the path from valid_flag still passed an XOR, a
+  NOR2 and a NOR4 into the enable multiplexer of bit_index, -1.44 ns before placement.
+- Cause: yosys finds that a flip-flop keeps its value in most branches and turns the selection into
+  an enable, whose logic then starts from the decision. A keep attribute on the wires does not
+  stop this.
+- Fix: the pick is a module of its own (cal_ctrl_pick) marked keep_hierarchy, which the flow's
+  slang front end keeps, so each flip-flop takes the multiplexer's output directly. The path
+  from valid_flag is now an XOR, its buffers and the multiplexer.
+
+## Restart decoded in the cycle of the vote
+- Failed: the routed layout then gave -0.38 ns from LP into the next state of HALF. With the
+  counted vote registered, the path from LP through the comparison with MODE and the restart
+  still missed by 0.80 ns before placement.
+- Cause: the restart was decoded from the synchronisers, LP and the state in the same cycle and
+  then overrode every next-state bit, so it sat at the start of the deepest logic with the largest
+  fanout.
+- Fix: whether a decision counts (a long low phase, or fast mode) is registered at the enabled
+  edge (vote_counts), and the restart is registered one edge ahead from the next state. Both take
+  the same value as before at every edge: in Icarus, the outputs of this RTL and of commit d75d4e6
+  side by side matched through the cases of tb_cal_ctrl and 1.6 million cycles of random CAL,
+  MODE, reset and comparator activity, except for the reset change below.
+
+## Outputs of the falling edge late at the slow corner
+- Failed: READY missed a 0.5 ns output budget by 0.12 ns at ss_n40C_1v60 with maximum RC, and
+  GNDP and GNDN a 2.0 ns budget by 0.07 ns.
+- Cause: READY and EN leave the falling edge through about 1.0 ns of clock gate and tree, 0.9 ns
+  of flip-flop and 0.25 ns of output buffer, so they arrive 2.1 ns after it. GNDP and GNDN come out of set flip-flops,
+  which are slower than the reset ones. The first budgets were placeholders.
+- Fix: budgets from the receivers. READY and TRIM are read by a converter flip-flop (0.3 ns setup
+  at the slow corner), EN must be high 0.3 ns before CLK rises in the clock driver, and the trim
+  path, which has 15 cycles to settle, is held to the cycle in which it changes. The routed layout
+  has 0.107 ns of setup slack (EN) and 0.172 ns of hold slack at the fast corner.
+
+## MODE read as fast mode after reset
+- Failed: with MODE high at the release of RST_N, the controller started in fast mode and
+  restarted three clock edges later, when the MODE synchroniser caught up.
+- Cause: mode_sync was reset to 0 with the other flip-flops.
+- Fix: mode_sync has no reset and samples MODE through the reset, while RST_N keeps the clock
+  gate open. LP now rises at the first edge after the reset synchroniser lets go, and LP, every EN
+  pulse and READY come three cycles earlier in that case. With MODE low nothing changes. The whole-macro bench at tt
+  gave 0 errors and the same trim as the sign-off run of commit 16f2891 in both modes, with READY
+  at 2.353 us in fast mode as before and at 9.860 us instead of 9.98 us in low-noise mode.
