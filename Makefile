@@ -21,6 +21,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/logic.mk
 include mk/model.mk
+include mk/flow.mk
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)

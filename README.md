@@ -100,6 +100,7 @@ SIGNOFF PASS for piatrim_core). Rows not met stand in `signoff/pending` with the
 | Residual offset on the model with decision noise, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.81 fast, 0.66 low-noise at the model's default (tt) parameters | RTL and model | `make logic` on commit 42c658e | met at tt |
 | Model's fast-mode delay at 1 mV against the transistors' | 15 % | 0.18 tt, 1.16 ss_cold, 0.07 ff_hot | extracted core and model | model bench, `signoff sim signoff/piatrim.toml model` on commit 4d29d73 (datasheet) | met |
 | Residual offset on the model fitted at each corner, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.71 fast and 0.61 low-noise at tt, 1.28 and 0.90 at ss_cold, 0.76 and 0.65 at ff_hot | extracted core and model | the same run | met |
+| Routed controller, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | 0.107 setup, 0.172 hold, no routing, DRC, antenna or constraint violation | sky130hd layout | `signoff sim signoff/piatrim.toml flow` (datasheet, controller layout) | met |
 | Calibration shift, one code, operation less calibration (stretch) | 0.2 mV | -0.18 fast and -0.05 low-noise at tt; -0.81 fast and -0.33 low-noise at ss_cold; -0.08 fast and +0.05 low-noise at ff_hot | extracted core, nominal devices | `make rateshift` on commit 00b3dc2, ff_hot rerun on commit bd6ebd8 (datasheet)  | open |
 | Input capacitance at INP in reset, tt (reported) | | 154 fF | extracted core | `signoff sim signoff/piatrim.toml input_cap --corner tt` on commit 00b3dc2 | reported |
 | Extracted core delay, its own configuration | 2.0 ns | 1.80 ss_cold, 1.10 tt, 0.89 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | sign-off run, `signoff run signoff/piatrim_core.toml` | met |
@@ -118,6 +119,7 @@ gain, settling, body kick and tolerance runs with their commands.
 | `make mc SEED=7` | the residual offset over 30 mismatch samples of a fixed seed |
 | `make layout drc lvs pex` | draws the core (comparator and side_select) from layout/core.tcl with Magic and the kit's device generators, checks it with Magic's and KLayout's rules and netgen, and writes the extracted netlists into build/extracted/ |
 | `make rateshift` | offset of one trim code under calibration and under operating conditions at tt, ss_cold and ff_hot in both modes, nominal devices (SAMPLES=N adds mismatch samples; sweeps/sweeps.toml) |
+| `make flow` | cal_ctrl through the stock OpenROAD flow (sky130hd) into build/flow/, then timed alone at the slow and fast library corners with their own parasitics (about 6 CPU-minutes on two cores) |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges |
 | `make trimgain` | trim gain of the pair at the two binding crossings in both modes |
 | `make logic` | the reset test of cal_ctrl and the cocotb bench around the model (tests/logic/model_bench.py): pin sequences, ties, missing VALID and the residual record at tt; prints `unknown_outputs` and `failures` |
@@ -202,6 +204,7 @@ On a 2-core machine this run would take about 4 hours, over the 120-minute stop 
 | layout/ | the Magic Tcl script of the core and the script of its plot |
 | rtl/ | cal_ctrl.sv, the calibration controller |
 | model/ | the real-number model of the macro, its fit to block runs (fit.py), the figures it takes from recorded runs (measured.toml) and its benches |
+| flow/ | the controller's OpenROAD flow: its configuration, constraints and timing scripts |
 | benches/ | ngspice decks, one a bench, the harness shared by the whole-macro benches and the simulator tolerance by mode |
 | sweeps/ | the configuration of the runs too long for CI and of the crossings, started by make targets |
 | measure/ | Python measurements: raw files, decisions, delay, offset by input search, energy, noise |
