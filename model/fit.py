@@ -237,7 +237,8 @@ def residual(params_path):
         raise SimulationError("model.residual is missing, so the residual over 1000 calibrations "
                               "was not run")
     command = [sys.executable, "-m", "model.residual", "--params", str(params_path),
-               "--calibrations", "1000", "--seed", "7"]
+               "--calibrations", "1000", "--seed", "7",
+               "--out", str(params_path.parent / "residuals.json")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:

@@ -207,6 +207,7 @@ def main(argv=None):
     parser.add_argument("--calibrations", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--keep", action="store_true", help="keep the simulation folder")
+    parser.add_argument("--out", help="file for the residual of every calibration (JSON, mV)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -218,6 +219,8 @@ def main(argv=None):
         print(f"model.residual: {error}", file=sys.stderr)
         return 1
 
+    if arguments.out:
+        Path(arguments.out).write_text(json.dumps({mode: residuals[mode].tolist() for mode in MODES}))
     for name, value in figures(residuals).items():
         print(f"{name} = {value:.4f}")
     if not arguments.keep:
