@@ -8,6 +8,64 @@ junction areas and estimated wire loads. Each figure names the run that made it.
 last whole sign-off run are in the generated file datasheet_figures.md beside this one, and its
 plots are in plots/.
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | analog in | comparator inputs, common mode at VCM; 154 fF at INP in reset at tt (input_cap bench, extracted core), through about 0.6 kOhm of input gate at ss_cold |
+| VCM | analog in | common-mode level used during calibration, nominally VDD/2 |
+| CLK | in | 200 MHz (fast) or 25 MHz (low-noise), 50 % duty; the comparator evaluates while CLK is high |
+| MODE | in | 0 fast, 1 low-noise, asynchronous; CLK must run at the low-noise rate (50 % duty, low phase at least 12 ns) before MODE rises, or within about 480 cycles after it |
+| RST_N | in | asynchronous reset, held low for at least three CLK periods; calibration starts when it is released |
+| CAL | in | a rising edge restarts calibration, also after READY |
+| OUTP, OUTN | out | latched decision, held until the next decision |
+| VALID | out | high from the settled decision until the comparator resets; it rises after OUTP and OUTN show the new decision |
+| READY | out | high once calibration has finished, at most 7191 CLK cycles (fast) or 3607 (low-noise) after a CAL edge, a change of MODE or the release of RST_N |
+| TRIM[6:0] | out | side (TRIM[6] = 1 when BP is trimmed) and code found by the last calibration, valid while READY is high |
+
+## Modes
+
+| | Fast (MODE low) | Low-noise (MODE high) |
+|---|---|---|
+| CLK | 200 MHz | 25 MHz |
+| First-stage tail | 0.5/0.5 um and 0.42/0.5 um | 0.5/0.5 um only |
+| Integration capacitors on DIP and DIN | off | on |
+| Lead of votes that ends a search step | 4 | 2 |
+| Attempts after which a step ends anyway | 64 | 32 |
+| Time to READY without noise | 2.35 us | 9.9 us |
+
+A change of MODE restarts the calibration in the new mode. CLK must already run at the low-noise
+rate when MODE rises, or follow within about 480 cycles (pin table).
+
+## Calibration sequence
+
+After RST_N, a CAL rising edge or a change of MODE, the inputs are shorted to VCM and both bodies are
+grounded. A run of votes decides which side is weaker, and that side's body is connected to the DAC.
+Each of the six bits is then set and decided by votes, one comparator edge in 16 so the trim node can
+settle for 15 cycles, and a step ends when one side leads by L votes (L = 4 in fast mode and 2 in
+low-noise mode) or after 64 attempts in fast mode and 32 in low-noise mode, repeated votes included.
+A step that reaches its cap is decided by the sign of the lead, and a tie trims BP in the polarity
+step and clears the bit in a search step. After the search the ladder is raised by half a step (HALF), so the quantisation error
+is about half a step either way, and READY rises after one more settling window. The trimmed body stays
+on the DAC, and the other body on the return path, until the next calibration. No flip-flop of the
+controller is clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronously.
+On a restart READY and EN fall first, and the inputs are shorted and the bodies returned one clock
+edge later.
+
+The return path (trim_return) is a switched res_high_po chain with the DAC's output resistance at
+the same code and about its node capacitance, at 0 V. The input pair kicks junction charge into both
+p-wells at every evaluation, and with equal impedance behind them both bodies move alike, so the
+offset found at one edge in 16 holds at the full rate.
+
+A small clock-rate detector (rate_detect) on the controller's gated clock times the low phase before
+each enabled edge of a calibration, and flags it when it lasts longer than 5.7 to 10.2 ns (tt, ss_cold,
+ff_hot and the four crossings). In low-noise mode a decision after a shorter low phase is taken again,
+as one without VALID is, and counts against the step's cap, so MODE may lead the slowing of CLK by
+about 480 cycles at most. The detector
+reads the low phase only, so the 50 % duty of the pin table is what keeps the high phase long too.
+Between votes and after READY it does not switch.
+
 ## Main sizes
 
 | Block | Device | Size | Reason |
