@@ -72,9 +72,11 @@ crossings: venv rtl layout
 trimgain: venv
 	signoff sim sweeps/sweeps.toml trim_gain --corner ss_cold_hv,ff_hot_lv --at lownoise=0,1 -j 4 --out build/trimgain
 
-# datasheet tables and plots from the last whole signoff run
+# datasheet tables and plots from the last whole signoff run, or from the model bench of make model
+# where no whole run has been made in this tree
+DATASHEET_RUN ?= $(if $(wildcard build/signoff/piatrim/spec),build/signoff/piatrim,build/model_fit)
 datasheet: venv
-	$(PY) scripts/datasheet.py build/signoff/piatrim
+	$(PY) scripts/datasheet.py $(DATASHEET_RUN)
 
 # both configurations; the second signs off the drawn core on its own
 signoff: venv rtl layout
