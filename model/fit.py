@@ -18,6 +18,8 @@ from .spice import ROOT, SimulationError
 
 BLOCKS_DECK = ROOT / "benches" / "model_fit.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
+SETTLE_DECK = ROOT / "benches" / "settle.sp"
+RATE_DECK = ROOT / "benches" / "rate.sp"
 MEASURED = ROOT / "model" / "measured.toml"
 TESTBENCH = ROOT / "model" / "tb" / "delay_tb.sv"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -115,8 +117,7 @@ def recorded(corner, path=MEASURED):
             table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise FitError(f"cannot read {path}: {error}") from error
-    wanted = {"shift_mv": MODES, "body_kick_mv": ("fast",), "settle": ("error_lsb",),
-              "rate": ("delay_ns", "hold_ns")}
+    wanted = {"shift_mv": MODES, "body_kick_mv": ("fast",)}
     figures = {}
     for quantity, names in wanted.items():
         entry = table.get(quantity, {}).get(corner)
@@ -132,6 +133,19 @@ def recorded(corner, path=MEASURED):
             values[name] = float(value)
         figures[quantity] = values
     return figures
+
+
+def block_run_figures(header, netlist, folder):
+    """Settling error and rate detector from their own benches at this corner."""
+    settle = read_figures(spice.run(SETTLE_DECK, header, netlist, folder, "settle").read_text(
+        errors="replace"), "benches/settle.sp")
+    rate = read_figures(spice.run(RATE_DECK, header, netlist, folder, "rate").read_text(
+        errors="replace"), "benches/rate.sp")
+    try:
+        return {"settle": {"error_lsb": settle["worst_err_lsb"]},
+                "rate": {"delay_ns": rate["delay_ns"], "hold_ns": rate["hold_ns"]}}
+    except KeyError as error:
+        raise FitError(f"a block run printed no {error}") from error
 
 
 # MODEL PARAMETERS
@@ -280,6 +294,7 @@ def main():
         # BLOCK RUNS
         spice.run(BLOCKS_DECK, header, netlist, folder, "blocks")
         spice.run(NOISE_DECK, header, netlist, folder, "noise")
+        figures.update(block_run_figures(header, netlist, folder))
         blocks = model_blocks.figures(folder, vdd)
         noise_mv = {mode: noise.run_noise(folder / f"noise_{mode}.txt") * 1e3 for mode in MODES}
 

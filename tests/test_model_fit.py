@@ -72,8 +72,8 @@ def test_settling_time_constant():
 def test_recorded_figures_of_each_corner():
     figures = fit.recorded("ss_cold")
     assert figures["shift_mv"] == {"fast": -0.81, "lownoise": -0.33}
-    assert figures["body_kick_mv"]["fast"] == pytest.approx(0.30)
-    assert figures["rate"]["delay_ns"] == pytest.approx(10.23)
+    assert figures["body_kick_mv"]["fast"] == pytest.approx(0.29)
+    assert set(figures) == {"shift_mv", "body_kick_mv"}
     for corner in fit.CORNERS:
         fit.recorded(corner)
 
@@ -109,22 +109,27 @@ def block_figures(fast_mv=(0.3, 1.0, 3.0, 10.0)):
     }
 
 
+BLOCK_RUNS = {"settle": {"error_lsb": 0.1357}, "rate": {"delay_ns": 10.23, "hold_ns": 1.08}}
+
+
 def test_parameters_from_blocks_and_records():
-    values = fit.parameters(block_figures(), {"fast": 0.35, "lownoise": 0.22}, fit.recorded("ss_cold"))
+    values = fit.parameters(block_figures(), {"fast": 0.35, "lownoise": 0.22},
+                            fit.recorded("ss_cold") | BLOCK_RUNS)
     assert values["DELAY_FAST_NS"] == pytest.approx(1.80, rel=1e-4)
     assert values["KNEE_FAST_MV"] == pytest.approx(4.0, rel=1e-3)
     assert values["TAU_LOWNOISE_NS"] == pytest.approx(0.08)
     assert values["TRIM_GAIN_LOWNOISE"] == values["TRIM_GAIN_FAST"] == 0.17
-    assert values["KICK_FAST_MV"] == pytest.approx(0.17 * 0.30)
+    assert values["KICK_FAST_MV"] == pytest.approx(0.17 * 0.29)
     assert values["SHIFT_FAST_MV"] + values["KICK_FAST_MV"] == pytest.approx(-0.81)
     assert values["KICK_LOWNOISE_MV"] == 0.0
     assert values["TAU_TRIM_NS"] == pytest.approx(75 / np.log(16 / 0.1357))
+    assert values["RATE_DELAY_NS"] == pytest.approx(10.23)
 
 
 def test_parameters_need_the_compared_run():
     with pytest.raises(FitError):
         fit.parameters(block_figures((0.3, 3.0, 10.0)), {"fast": 0.35, "lownoise": 0.22},
-                       fit.recorded("tt"))
+                       fit.recorded("tt") | BLOCK_RUNS)
 
 
 def test_figures_of_a_tool():

@@ -144,11 +144,12 @@ before an enabled edge (`signoff sim sweeps/sweeps.toml body_kick --corner ss_co
 
 | Corner | Trimmed body, full rate less 1 in 16 (mV) | Returned body (mV) | Difference (mV) |
 |---|---|---|---|
-| ss_cold | 4.64 | 4.34 | 0.30 |
-| tt | 5.84 | 5.84 | 0.00 |
-| ff_hot | 6.90 | 7.10 | -0.20 |
+| ss_cold | 5.03 | 4.74 | 0.29 |
+| tt | 6.23 | 6.25 | -0.03 |
+| ff_hot | 7.35 | 7.59 | -0.24 |
 
-These come from the present circuits with the extracted core (commit dd25e24). Before the return
+These come from the circuits of commit 00b3dc2, the present ones, with the extracted core (`signoff
+sim sweeps/sweeps.toml body_kick --corner ss_cold,tt,ff_hot` on commit 5e69705). Before the return
 path the grounded body did not move and the difference was the whole 5.5 mV at ss_cold, about
 0.9 mV at the input. Through the trim gain of 0.16 the difference is now under 0.05 mV.
 
@@ -372,12 +373,15 @@ divided by the change of BP less BN at the clock edges, so the body kick in both
 | NOISE_FAST_MV, NOISE_LOWNOISE_MV | benches/noise.sp and measure/noise.py |
 | TAP_V, TRIM_GAIN_FAST | the trip search with BP on code 32 |
 | TRIM_GAIN_LOWNOISE | TRIM_GAIN_FAST, because the two modes agree within 1 % in the trim gain table above |
-| TAU_TRIM_NS | 75 ns / ln(16 / e), with e the worst settling error in LSB of the settling section |
+| TAU_TRIM_NS | 75 ns / ln(16 / e), with e the worst settling error in LSB from benches/settle.sp at the corner |
 | SHIFT_FAST_MV, KICK_FAST_MV | the kick is the trim gain times the body kick of the body kick table, and the shift is the fast-mode calibration shift less that kick, because the shift was measured at every edge and holds the kick |
 | SHIFT_LOWNOISE_MV, KICK_LOWNOISE_MV | the low-noise calibration shift, and no kick, because the body kick was recorded in fast mode only |
-| RATE_DELAY_NS, RATE_HOLD_NS | the clock-rate detector table |
+| RATE_DELAY_NS, RATE_HOLD_NS | benches/rate.sp at the corner |
 
-model/measured.toml holds the recorded figures and names the run that made each. The model itself
+The bench also runs benches/settle.sp and benches/rate.sp at its corner. Only the calibration shift
+and the body kick are typed in, in model/measured.toml, which names the run that made each figure,
+because `make rateshift` costs about 8 CPU-minutes a corner in fast mode and 40 in low-noise mode
+(pending list, model_recorded_terms). The model itself
 then runs in Icarus (model/tb/delay_tb.sv with the fitted parameters and no noise): it calibrates,
 and eight fast-mode decisions alternate 1 mV either side of its trip. The row model_delay compares
 that delay with the transistors' at 1 mV, which the fit never uses. Last, `python -m
