@@ -350,16 +350,16 @@ module cal_ctrl #(
     end
 
   // FALLING-EDGE OUTPUTS
-  // EN changes only while CLK is low. READY rises on the last edge that the gate lets
-  // through, so no flip-flop sees a clock edge after it.
+  // EN changes only while CLK is low, also on a reset. RST_N may fall while CLK is high, so EN
+  // has no reset of its own and follows en_request, which the reset clears, at the next falling
+  // edge. After power-up it is unknown until the first falling edge with RST_N low.
+  always_ff @(negedge clk) en <= en_request;
+
+  // READY rises on the last edge that the gate lets through, so no flip-flop sees a clock edge
+  // after it.
   always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) begin
-      en <= 1'b0;
-      ready <= 1'b0;
-    end else begin
-      en <= en_request;
-      ready <= done;
-    end
+    if (!reset_n) ready <= 1'b0;
+    else ready <= done;
 
 endmodule
 

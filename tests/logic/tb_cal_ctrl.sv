@@ -58,7 +58,7 @@ module tb_cal_ctrl;
   // Latch-based clock gate, as the kit's dlclkp
   always @(clk_pin or clk_on) if (!clk_pin) gate_q <= clk_on === 1'b1;
   assign gclk = clk_pin && gate_q;
-  assign clkc = clk_pin && en;
+  assign clkc = clk_pin && en === 1'b1;  // EN is unknown until the first falling edge after power-up
 
   // Rate detector: while EN is high, SLOW rises 7 ns into a low phase of the gated clock and
   // falls 0.6 ns after the next rising edge; with EN low it stays low
@@ -140,7 +140,7 @@ module tb_cal_ctrl;
   end
 
   always @(en)
-    if (rst_n && clk_pin !== 1'b0) fail("EN changed while CLK was high");
+    if (clk_pin !== 1'b0) fail("EN changed while CLK was high");
 
   always @(lp)
     if (rst_n && en === 1'b1) fail("LP changed while EN was high");
