@@ -11,6 +11,11 @@ create_clock -name VALID -period 5.0 [get_ports valid]
 # A CAL edge sets the wake-up request at any time, also while the controller's clock is stopped.
 create_clock -name CAL -period 5.0 [get_ports cal]
 
+# Each MODE edge sets a request of its own in the same way. The MODE clock is defined at the clock
+# pins of those two flip-flops, because MODE is read as data as well and a clock at the port would
+# pull the synchroniser and the gate logic into a clock tree.
+create_clock -name MODE -period 5.0 [get_pins {mode_rose*/CLK* mode_fell*/CLK*}]
+
 # DRIVERS AND LOADS
 # The SR latch and the rate detector end in inverters about the size of the kit's inv_1. Every
 # output drives a kit inverter through about 50 um of wire (cal_ctrl_cosim).
@@ -49,14 +54,14 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set_max_delay 3.0 -from [get_clocks VALID] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks VALID] -to [get_clocks clk]
 
-# The CAL request passes a two-stage synchroniser.
-set_max_delay 5.0 -from [get_clocks CAL] -to [get_clocks clk]
-set_false_path -hold -from [get_clocks CAL] -to [get_clocks clk]
+# The CAL and MODE requests pass a two-stage synchroniser, and READY reads them directly.
+set_max_delay 5.0 -from [get_clocks {CAL MODE}] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks {CAL MODE}] -to [get_clocks clk]
 
-# The reset and the acknowledge clear the request and the flag asynchronously, and READY gates
+# The reset and the acknowledge clear the requests and the flag asynchronously, and READY gates
 # VALID only while no decision is made.
-set_max_delay 5.0 -from [get_clocks clk] -to [get_clocks {CAL VALID}]
-set_false_path -hold -from [get_clocks clk] -to [get_clocks {CAL VALID}]
+set_max_delay 5.0 -from [get_clocks clk] -to [get_clocks {CAL MODE VALID}]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks {CAL MODE VALID}]
 
 # DERATES
 set_timing_derate -early 0.95

@@ -90,7 +90,7 @@ module cal_ctrl #(
   logic reset_n;
   logic [1:0] mode_sync;
   logic [1:0] request_sync;
-  logic request, request_ack, request_clear;
+  logic request, mode_rose, mode_fell, requested, request_ack, request_clear;
   logic valid_clock, valid_flag, flag_copy;
   logic done, en_request, vote_pending, vote_counts, side;
   logic [3:0] count;
@@ -110,19 +110,31 @@ module cal_ctrl #(
   assign reset_n = reset_sync[1];
 
   // WAKE-UP REQUESTS
-  // The CAL edge is caught by its own flip-flop because the gated clock may be stopped.
+  // The CAL edge and both MODE edges are caught by flip-flops of their own because the gated
+  // clock may be stopped. A MODE pulse shorter than a cycle then restarts the calibration
+  // instead of slipping between two samples of the synchroniser.
   assign request_clear = !reset_n || request_ack;
 
   always_ff @(posedge cal or posedge request_clear)
     if (request_clear) request <= 1'b0;
     else request <= 1'b1;
 
+  always_ff @(posedge mode or posedge request_clear)
+    if (request_clear) mode_rose <= 1'b0;
+    else mode_rose <= 1'b1;
+
+  always_ff @(negedge mode or posedge request_clear)
+    if (request_clear) mode_fell <= 1'b0;
+    else mode_fell <= 1'b1;
+
+  assign requested = request || mode_rose || mode_fell;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       request_sync <= 2'b00;
       request_ack <= 1'b0;
     end else begin
-      request_sync <= {request_sync[0], request};
+      request_sync <= {request_sync[0], requested};
       request_ack <= request_sync[1];
     end
 
@@ -133,7 +145,7 @@ module cal_ctrl #(
   // Keep the clock running until every request in flight has been taken. RST_N opens the
   // gate by itself so that a reset held low from power-up reaches the flip-flops through
   // clock edges, even where no reset edge is ever seen (d_cosim starts its inputs at 0).
-  assign wake = request || request_sync != 2'b00 || request_ack
+  assign wake = requested || request_sync != 2'b00 || request_ack
              || mode != lp || mode_sync != {lp, lp};
   assign clk_on = !done || wake || !rst_n;
 
@@ -301,12 +313,14 @@ module cal_ctrl #(
                               step_end_after, p_ahead_after, n_ahead_after);
   assign vote_seen = valid_flag != flag_copy;
 
-  // A new CAL request or a MODE that differs from LP outside START restarts the calibration.
+  // A new request or a MODE that differs from LP outside START restarts the calibration.
   // The condition is registered one edge ahead from the next state, so that it leaves the edge
-  // with the other flip-flops instead of passing the synchronisers' logic first.
+  // with the other flip-flops instead of passing the synchronisers' logic first. A MODE change
+  // can reach the two synchronisers a cycle apart, so a request edge that lands on a restart
+  // adds no second one.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) restart <= 1'b0;
-    else restart <= (request_sync[0] && !request_sync[1])
+    else restart <= (request_sync[0] && !request_sync[1] && !restart)
                  || (mode_sync[0] != after_none.lp && after_none.step.state != START);
 
   cal_ctrl_pick #(
@@ -356,10 +370,12 @@ module cal_ctrl #(
   always_ff @(negedge clk) en <= en_request;
 
   // READY rises on the last edge that the gate lets through, so no flip-flop sees a clock edge
-  // after it.
+  // after it. It waits while a request is set, so a CAL edge or MODE change just before the end
+  // never shows the result it overtook. A request stays set until its restart has cleared DONE,
+  // and it keeps the gate open until then.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) ready <= 1'b0;
-    else ready <= done;
+    else ready <= done && (ready || !requested);
 
 endmodule
 

@@ -55,6 +55,8 @@ module tb_cal_ctrl_reset;
     count += int'($isunknown(dut.state));
     count += int'($isunknown(dut.reset_sync));
     count += int'($isunknown(dut.request));
+    count += int'($isunknown(dut.mode_rose));
+    count += int'($isunknown(dut.mode_fell));
     count += int'($isunknown(dut.request_sync));
     count += int'($isunknown(dut.request_ack));
     count += int'($isunknown(dut.mode_sync));
