@@ -257,35 +257,6 @@ module cal_ctrl #(
           next.vote_counts = slow_in || !now.lp;
           next.vote_pending = 1'b1;
         end
-
-        if (now.vote_pending) begin
-          next.vote_pending = 1'b0;
-          next.step.lead = step_end ? '0 : lead_after(now.step.lead, outcome);
-          next.step.attempts = step_end ? '0 : now.step.attempts + 1'b1;
-
-          if (step_end && now.step.state == POLARITY) begin
-            // P ahead: the P side is stronger, so BN is trimmed
-            next.step.side = !p_ahead;
-            next.step.selp = !p_ahead;
-            next.step.gndp = p_ahead;
-            next.step.seln = p_ahead;
-            next.step.gndn = !p_ahead;
-            next.step.code = 6'b100000;
-            next.step.bit_index = 3'd5;
-            next.step.state = SEARCH;
-          end else if (step_end) begin
-            code_next = now.step.code;
-            if (trimmed_wins) code_next[now.step.bit_index] = 1'b0;
-            if (now.step.bit_index == 3'd0) begin
-              next.step.half = 1'b1;
-              next.step.state = SETTLE_HALF;
-            end else begin
-              code_next[now.step.bit_index-3'd1] = 1'b1;
-              next.step.bit_index = now.step.bit_index - 3'd1;
-            end
-            next.step.code = code_next;
-          end
-        end
       end
 
       SETTLE_HALF: begin
@@ -302,6 +273,37 @@ module cal_ctrl #(
 
       default: next.step.state = START;
     endcase
+
+    // The vote is taken on vote_pending alone, which only POLARITY and SEARCH set and every vote
+    // and restart clears, so the step flip-flops do not wait for the state decode.
+    if (now.vote_pending) begin
+      next.vote_pending = 1'b0;
+      next.step.lead = step_end ? '0 : lead_after(now.step.lead, outcome);
+      next.step.attempts = step_end ? '0 : now.step.attempts + 1'b1;
+
+      if (step_end && now.step.state == POLARITY) begin
+        // P ahead: the P side is stronger, so BN is trimmed
+        next.step.side = !p_ahead;
+        next.step.selp = !p_ahead;
+        next.step.gndp = p_ahead;
+        next.step.seln = p_ahead;
+        next.step.gndn = !p_ahead;
+        next.step.code = 6'b100000;
+        next.step.bit_index = 3'd5;
+        next.step.state = SEARCH;
+      end else if (step_end) begin
+        code_next = now.step.code;
+        if (trimmed_wins) code_next[now.step.bit_index] = 1'b0;
+        if (now.step.bit_index == 3'd0) begin
+          next.step.half = 1'b1;
+          next.step.state = SETTLE_HALF;
+        end else begin
+          code_next[now.step.bit_index-3'd1] = 1'b1;
+          next.step.bit_index = now.step.bit_index - 3'd1;
+        end
+        next.step.code = code_next;
+      end
+    end
     return next;
   endfunction
 
