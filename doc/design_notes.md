@@ -385,14 +385,26 @@ from schematic simulations named in each entry.
   the inputs are shorted under its next conversion.
 - Cause: the request reaches the sequence through two synchronising flip-flops, and the last step
   sets DONE in the meantime, so READY follows DONE on the next falling edge before the restart
-  clears it.
-- Fix: open. `ready <= done && (ready || !wake)` holds READY low while a request is pending and
-  leaves its fall as it is, and `clk_on` must then also stay high while DONE is set and READY is
-  not: without that term a MODE pulse that ends before it is synchronised leaves READY low with
-  the clock stopped, which the bench's MODE pulse cases show. Tried in a scratch copy, the two
-  lines cleared all 23 cases, and the Icarus bench (36 cases) and the reset test still passed. The
-  asynchronous request then reaches the READY flip-flop, which the controller's timing
-  constraints must allow for.
+  clears it. A MODE pulse shorter than a cycle can also fall between two samples of the MODE
+  synchroniser and never restart anything.
+- Fix: READY rises only while no request flip-flop is set (`ready <= done && (ready || !requested)`),
+  and its fall is as before. Each edge of MODE now sets a request flip-flop of its own, as the CAL
+  edge does, and both feed the request synchroniser, so every MODE edge restarts the calibration,
+  a sub-cycle pulse included. A request stays set until its restart has cleared DONE and keeps the
+  clock gate open until then, so READY is never left low with the clock stopped. The first
+  scratch fix, on the RTL before the restructure, held READY back on the whole wake-up term and
+  kept the gate open with `!ready` in CLK_ON instead. On the restructured RTL that term would run
+  from the falling-edge READY flip-flop to CLK_ON in half a cycle. In the routed layout READY
+  leaves its flip-flop 1.93 ns after the falling edge at the slow corner, and CLK_ON must settle
+  0.4 ns before CLK rises, which leaves 0.17 ns for a gate and an output buffer that alone takes
+  0.25 ns.
+- A MODE change can reach the MODE synchroniser one cycle before the request synchroniser, so a
+  request edge that lands on a restart adds no second one, and the time to READY stays within
+  the pin table.
+- Result: `make logic` on commit 1aa717b gave failures = 0 (3509 checks) and unknown_outputs = 0,
+  tb_cal_ctrl passed its 36 cases, and the whole macro at tt in fast mode gave 0 errors, TRIM
+  code 32 on BN and READY at 2.3528 us as before (`signoff sim signoff/piatrim.toml macro --corner
+  tt --at lownoise=0`, schematic core).
 
 ## RST_N cuts an evaluation short
 - Failed: in the same bench, RST_N falling while CLK and EN were high (after READY, or at the
@@ -400,10 +412,12 @@ from schematic simulations named in each entry.
 - Cause: EN is reset asynchronously with the rest of the controller, and clock_driver gates CLK
   with EN (a NAND into the CLKC inverter), so CLKC falls inside its high phase and the decision in
   flight is cut off.
-- Fix: open. EN cleared on the next falling edge by a flip-flop of its own, without the
-  asynchronous reset, cleared the 15 cases in a scratch copy. EN is then unknown for up to half a
-  cycle after power-up, which d_cosim would see, and the Icarus bench counts that half cycle as one
-  more vote in its first case.
+- Fix: EN has no reset of its own and follows en_request, which the reset clears, at the next
+  falling edge. After power-up EN is unknown until the first falling edge with RST_N low, one CLK
+  period at most when CLK starts low as in d_cosim, and the reset test still finds no unknown
+  output. tb_cal_ctrl counted the enabled edge of that half cycle as one more vote in its first
+  case, so it now counts only edges with EN at 1, and its check that EN moves only while CLK is
+  low now holds during reset too. The 15 cases pass (`make logic` on commit 1aa717b).
 
 ## Fast-mode delay bends at ss_cold
 - Failed: the model's first-cut law, delay = DELAY_FAST_NS - TAU_FAST_NS ln(|v| / 1 mV), fitted by
@@ -483,3 +497,22 @@ from schematic simulations named in each entry.
   pulse and READY come three cycles earlier in that case. With MODE low nothing changes. The whole-macro bench at tt
   gave 0 errors and the same trim as the sign-off run of commit 16f2891 in both modes, with READY
   at 2.353 us in fast mode as before and at 9.860 us instead of 9.98 us in low-noise mode.
+
+## Vote logic after the wake-up fix
+- Failed: with the MODE request flip-flops, the routed controller missed setup by 0.30 ns at the
+  slow corner, from the state flip-flops through a 4-input OR of the state decode into every step
+  flip-flop (`bash flow/run.sh`). With the MODE clock defined at the port, the clock tree builder
+  had also buffered the MODE synchroniser's and the gate's logic as clock nets, and READY's input,
+  which then read MODE itself as well, missed by 0.60 ns.
+- Cause: the next-state logic maps differently after any change of the module. Timed after
+  synthesis at ss_n40C_1v60 with wire loads, the slack into the step flip-flops was 0.64 ns on
+  commit 80dfe16 and -0.78 to +0.01 ns over twelve equivalent forms of the wake-up fix, with a
+  4-input OR of the state decode taking 1.5 ns on the worst path.
+- Fix: the vote is taken on vote_pending alone, outside the case of the state. Only POLARITY and
+  SEARCH set vote_pending, and every vote and restart clears it, so nothing changes at the pins:
+  in Icarus the outputs of the two forms matched through 4 million cycles of random CAL, MODE,
+  reset and comparator activity, with 292 READY rises and 2441 restarts. The MODE clock starts at
+  the two request flip-flops. The routed layout has 0.022 ns of setup slack (READY) and 0.111 ns
+  of hold slack (`signoff sim signoff/piatrim.toml flow` on commit 1aa717b), less margin than the
+  0.107 ns before, and the next change of the module can move it by a few tenths of a
+  nanosecond either way.
