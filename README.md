@@ -54,11 +54,11 @@ SIGNOFF PASS for piatrim_core). Rows not met stand in `signoff/pending` with the
 | Top of the trim DAC | 0.3 V | 0.268 V at ff_hot | schematic | sign-off run | met |
 | Clock-rate detector delay | 4 to 14 ns | 5.73 ff_hot to 10.23 ss_cold | schematic | sign-off run | met |
 | Reset test of the logic, unknown outputs | 0 | 0 | RTL | sign-off run | met |
-| Logic bench around the model, failing checks | 0 | 38: READY up for 1 to 3 cycles after a CAL edge or MODE change 0 to 2 cycles before a calibration ends (23), a model error each time RST_N falls with CLK and EN high (15) | RTL and model | `make logic` on commit 42c658e | open (design notes) |
-| Residual offset on the model with decision noise, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.81 fast, 0.66 low-noise at the model's default (tt) parameters | RTL and model | `make logic` on commit 42c658e | met at tt |
+| Logic bench around the model, failing checks | 0 | 0 of 3509 | RTL and model | `make logic` on commit 1aa717b | met |
+| Residual offset on the model with decision noise, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.75 fast, 0.78 low-noise at the model's default (tt) parameters | RTL and model | `make logic` on commit 1aa717b | met at tt |
 | Model's fast-mode delay at 1 mV against the transistors' | 15 % | 0.18 tt, 1.16 ss_cold, 0.07 ff_hot | extracted core and model | model bench, `signoff sim signoff/piatrim.toml model` on commit 4d29d73 (datasheet) | met |
 | Residual offset on the model fitted at each corner, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.71 fast and 0.61 low-noise at tt, 1.28 and 0.90 at ss_cold, 0.76 and 0.65 at ff_hot | extracted core and model | the same run | met |
-| Routed controller, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | 0.107 setup, 0.172 hold, no routing, DRC, antenna or constraint violation | sky130hd layout | `signoff sim signoff/piatrim.toml flow` (datasheet, controller layout) | met |
+| Routed controller, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | 0.022 setup, 0.111 hold, no routing, DRC, antenna or constraint violation | sky130hd layout | `signoff sim signoff/piatrim.toml flow` on commit 1aa717b (datasheet, controller layout) | met |
 | Calibration shift, one code, operation less calibration (stretch) | 0.2 mV | -0.18 fast and -0.05 low-noise at tt; -0.81 fast and -0.33 low-noise at ss_cold; -0.08 fast and +0.05 low-noise at ff_hot | extracted core, nominal devices | `make rateshift` on commit 00b3dc2, ff_hot rerun on commit bd6ebd8 (datasheet)  | open |
 | Input capacitance at INP in reset, tt (reported) | | 154 fF | extracted core | `signoff sim signoff/piatrim.toml input_cap --corner tt` on commit 00b3dc2 | reported |
 | Extracted core delay, its own configuration | 2.0 ns | 1.80 ss_cold, 1.10 tt, 0.89 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | sign-off run, `signoff run signoff/piatrim_core.toml` | met |

@@ -50,8 +50,10 @@ step and clears the bit in a search step. After the search the ladder is raised 
 is about half a step either way, and READY rises after one more settling window. The trimmed body stays
 on the DAC, and the other body on the return path, until the next calibration. No flip-flop of the
 controller is clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronously.
-On a restart READY and EN fall first, and the inputs are shorted and the bodies returned one clock
-edge later.
+Every edge of MODE restarts the calibration, also a pulse shorter than a cycle, and READY does not
+rise while a CAL or MODE request is waiting, so it never shows the result of a calibration that a
+request has overtaken. On a restart READY and EN fall first, and the inputs are shorted and the
+bodies returned one clock edge later. EN falls while CLK is low, also when RST_N falls.
 
 The return path (trim_return) is a switched res_high_po chain with the DAC's output resistance at
 the same code and about its node capacitance, at 0 V. The input pair kicks junction charge into both
@@ -296,22 +298,23 @@ the constraints give as the driver of the clk port. Every port has a budget.
 | valid | clock of the decision flag, whose paths into clk have 3.0 ns (set_max_delay, latencies kept) | delay row |
 | slow_clock | changes 0.5 to 1.1 ns after the edge that reads it | rate bench, 0.52 ns hold at ff_hot and 1.08 ns at ss_cold |
 | cal | clock of the wake-up request, whose paths into clk have 5.0 ns | two-stage synchroniser |
-| rst_n, mode | asynchronous, no hold check | two-stage synchronisers |
+| rst_n | asynchronous, no hold check | two-stage synchroniser |
+| mode | asynchronous, no hold check; each edge also clocks a wake-up request of its own, whose paths into clk have 5.0 ns | two-stage synchronisers |
 | en | settled 0.3 ns before CLK rises | NAND of the clock driver |
 | clk_on | settled 0.4 ns before CLK rises | setup of the clock gate's latch at the slow corner |
 | ready, trim | settled 0.3 ns before CLK rises | setup of a converter flip-flop at the slow corner |
 | short_in, lp, code, half, selp, seln, gndp, gndn | settled within the cycle | the trim path has 15 cycles |
 
-The figures below are from `signoff sim signoff/piatrim.toml flow`, which took 4.0 and 4.4 minutes
-on two cores (5.3 and 5.9 CPU-minutes) in two runs with the same figures. The layout holds 67
-flip-flops and 654 cells without fill and tap cells (6216 um2) on a 119.3 x 119.3 um die. Routing,
+The figures below are from `signoff sim signoff/piatrim.toml flow` on commit 1aa717b, which took
+4.5 minutes on two cores (6.5 CPU-minutes). The layout holds 69 flip-flops and 648 cells without fill and tap cells
+(5977 um2) on a 118.4 x 118.4 um die. Routing,
 the KLayout rules of the flow, the antenna check, check_setup and the slew, capacitance and fanout
 limits found no violation at either corner.
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack (ns) | 0.107 (EN) | 1.511 |
-| Hold slack (ns) | 0.571 | 0.172 |
+| Setup slack (ns) | 0.022 (READY) | 1.489 |
+| Hold slack (ns) | 0.154 | 0.111 |
 
 ## Crossings
 
