@@ -6,7 +6,9 @@ Each row below is a fault they showed with a concrete case, the fix taken into t
 test or run that covers it now. A second review of the plan added cases S1 to S5. R1 was found in
 the mode-change run, and its fix (the clock-rate detector) was reviewed by a reviewer who had only
 the requirements, the plan and the change, which added R2 and R3. A review of the first cut ran the
-landed circuits and added C1 to C11. The state column says what has been run; "open" rows stand in
+landed circuits and added C1 to C12. The cocotb bench around the model found L1 and L2, and a review
+of the model and logic changes by a reviewer who had only the requirements, the plan and the change
+added M1 to M4. The state column says what has been run; "open" rows stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -24,8 +26,9 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
      - high
      - Every search step is a run of votes, one enabled edge in 16, ending when one side leads by L
        (4 fast, 2 low-noise). The model carries the noise estimate on each decision.
-     - Model record over 1000 calibrations a mode; logic bench.
-     - votes in RTL; model open
+     - ``residual_with_noise_fast`` and ``residual_with_noise_lownoise``: the model bench, fitted at
+       each corner, calibrates 1000 times a mode; logic bench at tt.
+     - met (model bench)
    * - 2
      - The power row missed the controller's clock gate and flip-flops and under-counted the clock
        path (106 to 135 uW recomputed).
@@ -38,8 +41,8 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
      - A CAL edge after READY reaches a stopped clock and is lost.
      - medium
      - CAL sets a request flip-flop asynchronously, which opens the clock gate.
-     - RTL bench case "CAL after READY"; cocotb case with the model.
-     - RTL bench; cocotb open
+     - RTL bench case "CAL after READY"; cocotb cases CAL and MODE after READY, both modes.
+     - met (logic bench)
    * - 4
      - Kit clock gate, buffer and NOR latch push the fast-mode delay to 2.2 ns at ss_cold.
      - high
@@ -78,8 +81,9 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
      - A vote whose VALID was not seen is repeated; the pin table requires the slow clock first.
        At tt a low-noise decision does finish within the fast phase (case R1), so the repeat alone
        is not enough.
-     - ``function_typical`` (MODE rises 1 us before CLK slows); cocotb case.
-     - see R1
+     - ``function_typical`` (MODE rises 1 us before CLK slows); cocotb case
+       ``mode_before_clock_slows`` (see M1).
+     - see R1 and M1
    * - 10
      - .noise has no operating point in either clock phase.
      - medium
@@ -112,7 +116,7 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
      - medium
      - Fit at 0.3, 3 and 10 mV and compare at 1 mV.
      - ``model_delay``
-     - open (model not built)
+     - met at every corner (model bench)
    * - 15
      - The NOR latch loads OP and ON by state, which gives the comparator a memory of 0.17 mV.
      - low
@@ -149,15 +153,16 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
      - medium
      - VALID toggles a flag flip-flop clocked by VALID itself; the vote compares it with a copy taken
        when EN rose, at the next rising edge, and reads the held OUTP there.
-     - cal_ctrl RTL bench (votes with VALID missing); input delays for the flow are not written yet
-     - fixed in RTL; flow open
+     - cal_ctrl RTL bench (votes with VALID missing); VALID is a clock of the flow's constraints,
+       with its crossing into the controller's clock bounded (see M2)
+     - fixed; flow rows met
    * - S5
      - The residual offset including decision noise is checked only at tt, while fast-mode noise is
        largest at ff_hot.
      - medium
      - The model bench loops over each corner's noise, step size and noiseless errors.
-     - model bench (not built)
-     - open
+     - ``residual_with_noise_fast`` and ``residual_with_noise_lownoise`` at every corner
+     - met (model bench)
    * - R1
      - Found in the mode-change run at tt: low-noise decisions at 200 MHz take 1.8 to 2.6 ns, so
        VALID rises inside the 2.5 ns phase, the votes count, and the recalibration ends on a wrong
@@ -279,3 +284,66 @@ landed circuits and added C1 to C11. The state column says what has been run; "o
        benches of sweeps/; unused decks and code removed.
      - ``make rateshift``, ``signoff sim sweeps/sweeps.toml trim_gain``
      - fixed
+   * - C12
+     - A flow run of the first cut's controller routed 239 cells with no DRC error but gave
+       -1.73 ns of setup slack at 200 MHz at the slow corner (a half-cycle path from the flag copy
+       through the vote into the code, and the lead's adder into the state at -0.88 ns), two
+       unclocked registers (the CAL request and the VALID flag) and four unconstrained endpoints.
+     - high
+     - The flag copy is taken on a rising edge while EN is low, the step end and the lead's sign
+       for each outcome are registered between votes, and the next state is picked at the
+       flip-flops. VALID and CAL are clocks, with their crossings bounded by set_max_delay.
+     - ``flow_setup_slack``, ``flow_hold_slack``, ``flow_violations``
+     - met (0.107 ns setup, 0.172 ns hold before M2)
+   * - L1
+     - Found by the cocotb bench: a CAL edge, a MODE change or a MODE pulse shorter than a cycle, 0
+       to 2 cycles before a calibration ends, lets READY rise for 1 to 3 cycles with the old TRIM.
+     - high
+     - READY does not rise while a request is pending, and the clock stays on until it does.
+     - logic bench cases ``events_near_the_end`` and ``mode_glitches``
+     - met (logic bench, 0 failing checks)
+   * - L2
+     - Found by the cocotb bench: RST_N falling while CLK and EN are high clears EN at once and cuts
+       the comparator's evaluation short.
+     - medium
+     - EN has no reset of its own and follows its request, which the reset clears, at the next falling edge, so it changes only while CLK is low.
+     - logic bench case ``reset_in_operation``
+     - met (logic bench, 0 failing checks)
+   * - M1
+     - Review of the model and logic: MODE raised 600 cycles before CLK slows (offset +9.3 mV) ends
+       the calibration with TRIM 1000000 and 9.6 mV of residual, because votes voided by the rate
+       detector count toward the low-noise cap of 32 attempts; the bench's reference search copied
+       the same rule.
+     - medium
+     - Proposed: a vote voided by the rate detector does not advance the attempt count, so the calibration waits for the slow clock; the pin table then drops the 480-cycle limit.
+     - logic bench case ``mode_before_clock_slows`` with leads of 600 and 4000 cycles, both signs
+     - open (pending ``mode_lead_cap``); the pin table keeps the 480-cycle limit meanwhile
+   * - M2
+     - Review of the model and logic: the constraints took OUTP and VALID 2.0 ns after the clock edge
+       (the delay row at 1 mV), but votes at the trip decide until CLKC falls, about 2.74 ns after
+       the edge at ss_cold; the routed controller tolerated OUTP up to 2.80 ns and VALID up to
+       3.15 ns, and a hold buffer padded a path that cannot change early.
+     - medium
+     - Proposed: measure the latest OUTP and VALID at the trip at ss_cold and the earliest at ff_hot, budget the input delays from them, and capture OUTP on VALID if the paths do not meet.
+     - ``flow_setup_slack``, ``flow_hold_slack`` with input delays from the latest and earliest
+       decisions measured on the transistors
+     - open (pending ``vote_timing_budget``)
+   * - M3
+     - Review of the model and logic: the model took its calibration shift, body kick, settling and
+       rate-detector figures from recorded runs, not from block runs at its corner, and the body
+       kick dated from circuits before the input gates and the core layout changed.
+     - medium
+     - The model bench runs the settling and rate-detector benches at its corner; the body kick was
+       rerun on the present circuits. The shift and kick stay recorded figures because a rateshift
+       run costs 8 CPU-minutes a corner in fast mode and 40 in low-noise mode.
+     - model bench; pending item ``model_recorded_terms``
+     - partly fixed; open (pending)
+   * - M4
+     - Review of the model and logic: three fit points fix the three parameters of the fast-mode law,
+       so a bent law is not flagged; at ss_cold the fitted law drops decisions below 0.114 mV,
+       against about 0.04 mV for the transistors.
+     - low
+     - None. The error is conservative: the model loses more votes at the trip than the transistors
+       and reaches the step cap more often.
+     - ``model_delay`` (1 mV, never fitted); residual rows on the model
+     - accepted

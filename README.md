@@ -83,6 +83,7 @@ gain, settling, body kick and tolerance runs with their commands.
 | `make logic` | the reset test of cal_ctrl and the cocotb bench around the model (tests/logic/model_bench.py): pin sequences, ties, missing VALID and the residual record at tt; prints `unknown_outputs` and `failures` |
 | `make model` | the model bench at tt, ss_cold and ff_hot: block runs of the extracted core, the model's parameters fitted to them (model_params.json in each run folder), the model's delay against the transistors' at 1 mV and its residual over 1000 calibrations a mode |
 | `.venv/bin/python -m model.residual --params FILE.json` | 1000 calibrations a mode on the model with decision noise (`--calibrations`, `--seed`); prints the 99.9th percentile and the largest residual of each mode |
+| `make datasheet` | the tables and plots of doc/datasheet_figures.md and doc/plots/ from the last whole sign-off run in build/signoff/piatrim, or from the model bench of `make model` where there is none |
 | `make test` | sets up the Python environment, runs pytest, builds the RTL and the layout, runs `signoff run` whole on both configurations, and prints `signoff/pending` |
 
 `make test` is the project's test command, and CI (`.ci/run`) installs what it uses and calls it.
@@ -170,4 +171,4 @@ On a 2-core machine this run would take about 4 hours, over the 120-minute stop 
 | signoff/ | the two sign-off configurations, their locked rows and the pending list |
 | doc/ | design review table, design notes and the datasheet |
 
-The Python packages (numpy, matplotlib, pytest and cocotb) come from PyPI into `.venv`; scipy joins them with the model.
+The Python packages (numpy, matplotlib, pytest and cocotb) come from PyPI into `.venv`. The fits are numpy least squares, so scipy is not installed.

@@ -68,6 +68,48 @@ about 480 cycles at most. The detector
 reads the low phase only, so the 50 % duty of the pin table is what keeps the high phase long too.
 Between votes and after READY it does not switch.
 
+## Results
+
+"Sign-off run" below is `.ci/run` of commit SIGNOFF_COMMIT on a clean clone with an empty HOME,
+which ran `signoff run` on both configurations. Transistor figures come from the extracted core
+with the other blocks as schematics, model figures from the real-number model fitted at the same
+corner, and noise figures are estimates from .noise. Rows not met stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| Residual offset after trim, fast, worst of 6 samples (mV) | 1.5 | R_FAST_TT | R_FAST_SS | R_FAST_FF | extracted core |
+| Residual offset after trim, low-noise, worst of 6 samples (mV) | 1.5 | R_LN_TT | R_LN_SS | R_LN_FF | extracted core |
+| Residual with +-30 mV added, worst of both modes (mV) | 1.5 | TR_TT | TR_SS | TR_FF | extracted core |
+| Residual with decision noise, 1000 calibrations, 99.9th percentile, fast / low-noise (mV) | 1.5 | RN_TT | RN_SS | RN_FF | model |
+| Fast-mode delay at 1 mV beyond the trip (ns) | 2.0 | D_TT | D_SS | D_FF | extracted core |
+| Model's fast-mode delay against the transistors' (%) | 15 | MD_TT | MD_SS | MD_FF | model and extracted core |
+| Noise, low-noise mode, estimate (mV rms) | 0.4 | N_LN_TT | N_LN_SS | N_LN_FF | extracted core |
+| Noise, fast mode, estimate, stretch (mV rms) | 0.9 | N_F_TT | N_F_SS | N_F_FF | extracted core |
+| Power, fast mode, 200 MHz (uW) | 100 | P_TT | | | extracted core |
+| Whole macro, 20 mV added, errors in 101 decisions, fast / low-noise | 0 | M_TT | M_SS | M_FF | extracted core |
+| Whole macro, mode change (MODE 1 us before CLK slows), errors | 0 | MS_TT | | | extracted core |
+| VALID stale, missing or wrong, +-1 mV about the trip | 0 | V_TT | V_SS | V_FF | extracted core |
+| Trim node settling, worst vote (LSB) | 0.25 | S_TT | S_SS | S_FF | extracted core |
+| Input gate resistance at VCM (kOhm) | 3 | G_TT | G_SS | G_FF | schematic |
+| Top of the trim DAC (V) | 0.3 | T_TT | T_SS | T_FF | schematic |
+| Clock-rate detector delay (ns) | 4 to 14 | RD_TT | RD_SS | RD_FF | schematic |
+| Pre-trim offset sigma, 20 samples, fast / low-noise (mV, reported) | | PT_TT | | | extracted core |
+| Logic bench, failing checks / reset test, unknown outputs | 0 / 0 | LB | | | RTL and model |
+| Routed controller, setup / hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate (ns) | 0 | FL | | | routed layout |
+| Routed controller, routing, DRC, antenna and constraint violations | 0 | FV | | | routed layout |
+| Core area, comparator / side_select (um2, reported) | | AREA | | | layout |
+
+The tables of every run are in datasheet_figures.md. The plots below come from the same run
+(`make datasheet`).
+
+![delay against overdrive](plots/delay_overdrive.png)
+
+![residual histograms](plots/residual_histogram.png)
+
+![trim transfer](plots/trim_transfer.png)
+
+![noise by mode](plots/noise_by_mode.png)
+
 ## Main sizes
 
 | Block | Device | Size | Reason |
