@@ -29,44 +29,23 @@ The pins, modes and calibration sequence are in the datasheet (doc/datasheet.md)
 
 ## Results
 
-The core (comparator, side-select switches and hold capacitors) is drawn, and every bench of the
-sign-off simulates its extracted netlist; the other blocks are schematics with junction areas and
-estimated wire loads. Noise figures are estimates from .noise. "Sign-off run" is `.ci/run` of
-commit 16f2891 on a clean clone with an empty HOME on this 8-thread machine, which ran `signoff run`
-on both configurations (SIGNOFF OPEN for piatrim with only the rows of `signoff/pending` failing,
-SIGNOFF PASS for piatrim_core). Rows not met stand in `signoff/pending` with their figures.
+The datasheet (doc/datasheet.md, section Results) holds every row at each corner with the view
+that made it: the extracted core for the transistor rows, the real-number model fitted at the same
+corner for the residual with decision noise, RTL and the model for the logic bench, and the routed
+layout for the controller's timing. The figures there come from `.ci/run` of commit bd1c2bd
+on a clean clone with an empty HOME on this 8-thread machine. It ended SIGNOFF OPEN for piatrim,
+with only rows of `signoff/pending` failing, and SIGNOFF PASS for piatrim_core.
 
-| Row | Limit | Figure | View | Source run | State |
-|---|---|---|---|---|---|
-| Residual offset after trim, fast, 6 samples a corner | 1.5 mV | at most 0.36 tt, 0.35 ff_hot, 0.61 ss_cold | extracted core | sign-off run | met |
-| Residual offset after trim, low-noise, 6 samples a corner | 1.5 mV | at most 0.45 tt, 0.35 ff_hot, 0.45 ss_cold | extracted core | sign-off run | met |
-| Trim range, +-30 mV added | 1.5 mV | at most 0.45 (ff_hot, fast, -30 mV) over all 12 runs | extracted core | sign-off run | met |
-| Fast-mode delay at 1 mV beyond the trip | 2.0 ns | 1.78 ss_cold, 1.09 tt, 0.88 ff_hot | extracted core | sign-off run | met |
-| Low-noise noise (estimate) | 0.4 mV rms | 0.24 tt, 0.22 ss_cold, 0.29 ff_hot | extracted core | sign-off run | met |
-| Fast-mode noise (estimate, stretch) | 0.9 mV rms | 0.46 tt, 0.35 ss_cold, 0.60 ff_hot | extracted core | sign-off run | met |
-| Power, fast, 200 MHz, tt | 100 uW | 120.6 uW (91.4 uW on the schematic, which has no wiring in the comparator) | extracted core | sign-off run; the schematic figure from the power attempts in the design notes | open after three recorded attempts |
-| Whole macro, mode change at tt (MODE rises 1 us before CLK slows) | 0 errors | 0 of 382 | extracted core | sign-off run | met |
-| Whole macro, 20 mV added, each mode | 0 errors | 0 of 101 at tt, ss_cold and ff_hot in both modes | extracted core | sign-off run | met |
-| Pre-trim offset sigma, 20 samples at tt (reported) | | 6.7 mV fast, 7.9 mV low-noise | extracted core | sign-off run | reported |
-| VALID after the decision, missing or wrong, +-1 mV about the trip | 0 | 0 at every corner | extracted core | sign-off run | met |
-| Trim node settling, worst vote | 0.25 LSB | 0.136 LSB at ss_cold | extracted core | sign-off run | met |
-| Input gate resistance at VCM, ss_cold | 3 kOhm | 0.62 kOhm | schematic | sign-off run | met |
-| Top of the trim DAC | 0.3 V | 0.268 V at ff_hot | schematic | sign-off run | met |
-| Clock-rate detector delay | 4 to 14 ns | 5.73 ff_hot to 10.23 ss_cold | schematic | sign-off run | met |
-| Reset test of the logic, unknown outputs | 0 | 0 | RTL | sign-off run | met |
-| Logic bench around the model, failing checks | 0 | 0 of 3509 | RTL and model | `make logic` on commit 1aa717b | met |
-| Residual offset on the model with decision noise, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.75 fast, 0.78 low-noise at the model's default (tt) parameters | RTL and model | `make logic` on commit 1aa717b | met at tt |
-| Model's fast-mode delay at 1 mV against the transistors' | 15 % | 0.18 tt, 1.16 ss_cold, 0.07 ff_hot | extracted core and model | model bench, `signoff sim signoff/piatrim.toml model` on commit 4d29d73 (datasheet) | met |
-| Residual offset on the model fitted at each corner, 1000 calibrations a mode, 99.9th percentile | 1.5 mV | 0.71 fast and 0.61 low-noise at tt, 1.28 and 0.90 at ss_cold, 0.76 and 0.65 at ff_hot | extracted core and model | the same run | met |
-| Routed controller, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | 0.022 setup, 0.111 hold, no routing, DRC, antenna or constraint violation | sky130hd layout | `signoff sim signoff/piatrim.toml flow` on commit 1aa717b (datasheet, controller layout) | met |
-| Calibration shift, one code, operation less calibration (stretch) | 0.2 mV | -0.18 fast and -0.05 low-noise at tt; -0.81 fast and -0.33 low-noise at ss_cold; -0.08 fast and +0.05 low-noise at ff_hot | extracted core, nominal devices | `make rateshift` on commit 00b3dc2, ff_hot rerun on commit bd6ebd8 (datasheet)  | open |
-| Input capacitance at INP in reset, tt (reported) | | 154 fF | extracted core | `signoff sim signoff/piatrim.toml input_cap --corner tt` on commit 00b3dc2 | reported |
-| Extracted core delay, its own configuration | 2.0 ns | 1.80 ss_cold, 1.10 tt, 0.89 ff_hot; DRC clean, LVS match, layout fault caught; SIGNOFF PASS | extracted core | sign-off run, `signoff run signoff/piatrim_core.toml` | met |
-| Core area (reported) | | comparator 1167.6 um2, side_select 1098.7 um2 | layout | sign-off run | reported |
+In short, the residual offset after trim is at most 0.61 mV on the transistors over six
+mismatch samples a corner and 1.31 mV at the 99.9th percentile of 1000 calibrations on the model
+with decision noise, against 1.5 mV. The fast-mode delay at 1 mV is at most 1.78 ns (ss_cold)
+against 2.0 ns, and the model's delay lies within M1.78 % of it. The low-noise noise estimate is
+at most 0.29 mV rms against 0.4 mV. The power in fast mode at tt is 120.6 uW against 100 uW, which
+stays open after three recorded attempts. Rows and items not met stand in `signoff/pending`.
 
 `make datasheet` writes the per-run figures of a sign-off run, its row table and its plots into
-doc/datasheet_figures.md and doc/plots/. The datasheet (doc/datasheet.md) records the layout, trim
-gain, settling, body kick and tolerance runs with their commands.
+doc/datasheet_figures.md and doc/plots/. The datasheet also records the layout, trim gain,
+settling, body kick, calibration shift and tolerance runs with their commands.
 
 ## Commands
 
@@ -101,15 +80,17 @@ every part of the specification not built yet.
 
 ## CPU time
 
-One sign-off run holds 117 ngspice runs. `.ci/run` of commit 16f2891 on a clean clone took 73.7
-minutes of the wall clock on this 8-thread machine (486 CPU-minutes in all); the `signoff run` of
-piatrim ran its decks from 0 to 69.2 minutes, and that of piatrim_core took 2 minutes more. The
-times below are measured from each deck to its last output, eight runs at a time and one thread a
-run, with nothing else on the machine (doc/datasheet_figures.md). The same `.ci/run` on a clean
-clone of commit 90ea664, whose changes after 16f2891 are documents only, took 83.9 minutes (540
-CPU-minutes of ngspice) with all 22 figures of the report the same; every bench took 5 to 15 % more
-CPU there, so the run time on this machine varies by about that much. This is far over the
-30-minute aim and stands in `signoff/pending`.
+One sign-off run holds 120 ngspice runs and three command benches (model, flow, logic).
+`.ci/run` of commit bd1c2bd on a clean clone took 97.2 minutes of the wall clock on this
+8-thread machine. During its first hour a scratch run outside CI kept one to two threads busy, so
+its ngspice runs got 75 to 80 % of a thread and the times from each deck to its last output
+(doc/datasheet_figures.md, 611 minutes in all) overstate their CPU by about a quarter; the model
+bench measures its own CPU, 4.9 to 5.3 minutes a corner, and the flow script takes about 6
+CPU-minutes on two threads. The earlier `.ci/run` of commit 16f2891, with nothing else on the
+machine, took 73.7 minutes and 479 CPU-minutes of ngspice, and the same run of commit 90ea664
+83.9 minutes, so the run time on this machine varies by 5 to 15 %. The table below is that quiet
+run of commit 16f2891, with the new benches added from the run of commit bd1c2bd. This is far over
+the 30-minute aim and stands in `signoff/pending`.
 
 | Bench | Runs | CPU total (min) | Longest run (min) |
 |---|---|---|---|
@@ -119,10 +100,13 @@ CPU there, so the run time on this machine varies by about that much. This is fa
 | pretrim | 40 | 34 | 1.3 |
 | modeswitch | 1 | 19 | 19.3 |
 | valid, delay, settle, noise, dac, power, rate, switch_res | 3 each (power 1) | 20 together | 2.5 |
-| all | 117 | 479 | |
+| model (measured by the bench, commit bd1c2bd) | 3 | 15.2 | 5.3 |
+| flow (commit bd1c2bd, about 4 minutes of wall clock) | 1 | about 6 | |
+| all | 121 | about 500 | |
 
-The model bench came after that run and adds about 3 CPU-minutes a corner (datasheet, section
-Real-number model).
+The planted faults rerun the valid bench and the model bench at the three corners and the
+controller's Icarus bench once, which took 9.5 minutes of the wall clock in the run of commit
+bd1c2bd.
 
 Where it goes:
 - Fast-mode runs with the controller take about 83 accepted time points a quiet 5 ns cycle (30 %

@@ -33,7 +33,7 @@ plots are in plots/.
 | Integration capacitors on DIP and DIN | off | on |
 | Lead of votes that ends a search step | 4 | 2 |
 | Attempts after which a step ends anyway | 64 | 32 |
-| Time to READY without noise | 2.35 us | 9.9 us |
+| Time to READY, whole macro with 20 mV added (sign-off run) | 2.35 us | 9.86 us |
 
 A change of MODE restarts the calibration in the new mode. CLK must already run at the low-noise
 rate when MODE rises, or follow within about 480 cycles (pin table).
@@ -70,34 +70,34 @@ Between votes and after READY it does not switch.
 
 ## Results
 
-"Sign-off run" below is `.ci/run` of commit SIGNOFF_COMMIT on a clean clone with an empty HOME,
+"Sign-off run" below is `.ci/run` of commit bd1c2bd on a clean clone with an empty HOME,
 which ran `signoff run` on both configurations. Transistor figures come from the extracted core
 with the other blocks as schematics, model figures from the real-number model fitted at the same
 corner, and noise figures are estimates from .noise. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Residual offset after trim, fast, worst of 6 samples (mV) | 1.5 | R_FAST_TT | R_FAST_SS | R_FAST_FF | extracted core |
-| Residual offset after trim, low-noise, worst of 6 samples (mV) | 1.5 | R_LN_TT | R_LN_SS | R_LN_FF | extracted core |
-| Residual with +-30 mV added, worst of both modes (mV) | 1.5 | TR_TT | TR_SS | TR_FF | extracted core |
-| Residual with decision noise, 1000 calibrations, 99.9th percentile, fast / low-noise (mV) | 1.5 | RN_TT | RN_SS | RN_FF | model |
-| Fast-mode delay at 1 mV beyond the trip (ns) | 2.0 | D_TT | D_SS | D_FF | extracted core |
-| Model's fast-mode delay against the transistors' (%) | 15 | MD_TT | MD_SS | MD_FF | model and extracted core |
-| Noise, low-noise mode, estimate (mV rms) | 0.4 | N_LN_TT | N_LN_SS | N_LN_FF | extracted core |
-| Noise, fast mode, estimate, stretch (mV rms) | 0.9 | N_F_TT | N_F_SS | N_F_FF | extracted core |
-| Power, fast mode, 200 MHz (uW) | 100 | P_TT | | | extracted core |
-| Whole macro, 20 mV added, errors in 101 decisions, fast / low-noise | 0 | M_TT | M_SS | M_FF | extracted core |
-| Whole macro, mode change (MODE 1 us before CLK slows), errors | 0 | MS_TT | | | extracted core |
-| VALID stale, missing or wrong, +-1 mV about the trip | 0 | V_TT | V_SS | V_FF | extracted core |
-| Trim node settling, worst vote (LSB) | 0.25 | S_TT | S_SS | S_FF | extracted core |
-| Input gate resistance at VCM (kOhm) | 3 | G_TT | G_SS | G_FF | schematic |
-| Top of the trim DAC (V) | 0.3 | T_TT | T_SS | T_FF | schematic |
-| Clock-rate detector delay (ns) | 4 to 14 | RD_TT | RD_SS | RD_FF | schematic |
-| Pre-trim offset sigma, 20 samples, fast / low-noise (mV, reported) | | PT_TT | | | extracted core |
-| Logic bench, failing checks / reset test, unknown outputs | 0 / 0 | LB | | | RTL and model |
-| Routed controller, setup / hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate (ns) | 0 | FL | | | routed layout |
-| Routed controller, routing, DRC, antenna and constraint violations | 0 | FV | | | routed layout |
-| Core area, comparator / side_select (um2, reported) | | AREA | | | layout |
+| Residual offset after trim, fast, worst of 6 samples (mV) | 1.5 | 0.35 | 0.61 | 0.35 | extracted core |
+| Residual offset after trim, low-noise, worst of 6 samples (mV) | 1.5 | 0.45 | 0.45 | 0.35 | extracted core |
+| Residual with +-30 mV added, worst of both modes (mV) | 1.5 | 0.26 | 0.25 | 0.45 | extracted core |
+| Residual with decision noise, 1000 calibrations, 99.9th percentile, fast / low-noise (mV) | 1.5 | 0.74 / 0.67 | 1.31 / 0.93 | 0.70 / 0.69 | model |
+| Fast-mode delay at 1 mV beyond the trip (ns) | 2.0 | 1.09 | 1.78 | 0.88 | extracted core |
+| Model's fast-mode delay against the transistors' (%) | 15 | 0.18 | 1.16 | 0.07 | model and extracted core |
+| Noise, low-noise mode, estimate (mV rms) | 0.4 | 0.24 | 0.22 | 0.29 | extracted core |
+| Noise, fast mode, estimate, stretch (mV rms) | 0.9 | 0.46 | 0.35 | 0.60 | extracted core |
+| Power, fast mode, 200 MHz (uW) | 100 | 120.6 | | | extracted core |
+| Whole macro, 20 mV added, errors in 101 decisions, fast / low-noise | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core |
+| Whole macro, mode change (MODE 1 us before CLK slows), errors | 0 | 0 | | | extracted core |
+| VALID stale, missing or wrong, +-1 mV about the trip | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | extracted core |
+| Trim node settling, worst vote (LSB) | 0.25 | 0.046 | 0.136 | 0.013 | extracted core |
+| Input gate resistance at VCM (kOhm) | 3 | 0.31 | 0.62 | 0.27 | schematic |
+| Top of the trim DAC (V) | 0.3 | 0.252 | 0.234 | 0.268 | schematic |
+| Clock-rate detector delay (ns) | 4 to 14 | 7.07 | 10.23 | 5.73 | schematic |
+| Pre-trim offset sigma, 20 samples, fast / low-noise (mV, reported) | | 6.7 / 7.9 | | | extracted core |
+| Logic bench, failing checks / reset test, unknown outputs | 0 / 0 | 0 / 0 | | | RTL and model |
+| Routed controller, setup / hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate (ns) | 0 | 0.022 / 0.111 | | | routed layout |
+| Routed controller, routing, DRC, antenna and constraint violations | 0 | 0 | | | routed layout |
+| Core area, comparator / side_select (um2, reported) | | 1167.6 / 1098.7 | | | layout |
 
 The tables of every run are in datasheet_figures.md. The plots below come from the same run
 (`make datasheet`).
