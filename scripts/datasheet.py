@@ -14,6 +14,9 @@ from pathlib import Path
 
 import matplotlib
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.fit import fast_delay  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
@@ -117,14 +120,6 @@ def model_runs(figures):
     return {split_where(where)[0]: run for (bench, where), run in figures.items() if bench == "model"}
 
 
-def model_delay_ns(run, overdrive_mv):
-    """The model's fast-mode delay law with the parameters fitted at one corner."""
-    def imbalance(volts):
-        return volts / (1 + volts / run["knee_fast_mv"])
-    delay = run["delay_fast_ns"] - run["tau_fast_ns"] * np.log(imbalance(overdrive_mv) / imbalance(1.0))
-    return np.maximum(delay, run["delay_min_ns"]) if "delay_min_ns" in run else delay
-
-
 def plot_delay(figures, path):
     fig, axes = plt.subplots(figsize=(5.5, 3.2))
     overdrive = np.logspace(np.log10(0.2), np.log10(15), 60)
@@ -132,7 +127,8 @@ def plot_delay(figures, path):
     for index, (corner, run) in enumerate(sorted(model_runs(figures).items())):
         color = f"C{index}"
         if "delay_fast_ns" in run:
-            axes.plot(overdrive, model_delay_ns(run, overdrive), color=color, label=f"model, {corner}")
+            axes.plot(overdrive, fast_delay(overdrive, run["delay_fast_ns"], run["tau_fast_ns"],
+                                            run["knee_fast_mv"]), color=color, label=f"model, {corner}")
         fitted = [(value, run[f"fast_{label}mv_ns"]) for label, value in points.items()
                   if label != "1" and f"fast_{label}mv_ns" in run]
         if fitted:
