@@ -36,7 +36,8 @@ added M1 to M4. The state column says what has been run; "open" rows stand in
      - No flip-flop is clocked after READY, own clock driver, the controller's clock gate is a kit
        cell inside the slice, load flip-flops on their own supply.
      - ``power_fast``
-     - met at tt (README)
+     - open (pending ``power_fast``): the bench's buf_1 stand-ins leave out the controller's logic,
+       whose next-state multiplexer OUTP still switches after READY
    * - 3
      - A CAL edge after READY reaches a stopped clock and is lost.
      - medium

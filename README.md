@@ -41,7 +41,8 @@ mismatch samples a corner and 1.31 mV at the 99.9th percentile of 1000 calibrati
 with decision noise, against 1.5 mV. The fast-mode delay at 1 mV is at most 1.78 ns (ss_cold)
 against 2.0 ns, and the model's delay lies within M1.78 % of it. The low-noise noise estimate is
 at most 0.29 mV rms against 0.4 mV. The power in fast mode at tt is 120.6 uW against 100 uW, which
-stays open after three recorded attempts. Rows and items not met stand in `signoff/pending`.
+stays open after three recorded attempts; the controller's logic is not counted in that figure.
+Rows and items not met stand in `signoff/pending`.
 
 `make datasheet` writes the per-run figures of a sign-off run, its row table and its plots into
 doc/datasheet_figures.md and doc/plots/. The datasheet also records the layout, trim gain,

@@ -18,7 +18,7 @@ plots are in plots/.
 | CLK | in | 200 MHz (fast) or 25 MHz (low-noise), 50 % duty; the comparator evaluates while CLK is high |
 | MODE | in | 0 fast, 1 low-noise, asynchronous; CLK must run at the low-noise rate (50 % duty, low phase at least 12 ns) before MODE rises, or within about 480 cycles after it |
 | RST_N | in | asynchronous reset, held low for at least three CLK periods; calibration starts when it is released |
-| CAL | in | a rising edge restarts calibration, also after READY |
+| CAL | in | a rising edge restarts calibration, also after READY. The trim holds at the supply and temperature at which it was found. CAL must be raised again after either has moved: a code found at 1.8 V and used at 1.62 V fails the residual limit. |
 | OUTP, OUTN | out | latched decision, held until the next decision |
 | VALID | out | high from the settled decision until the comparator resets; it rises after OUTP and OUTN show the new decision |
 | READY | out | high once calibration has finished, at most 7191 CLK cycles (fast) or 3607 (low-noise) after a CAL edge, a change of MODE or the release of RST_N |
@@ -48,7 +48,9 @@ low-noise mode) or after 64 attempts in fast mode and 32 in low-noise mode, repe
 A step that reaches its cap is decided by the sign of the lead, and a tie trims BP in the polarity
 step and clears the bit in a search step. After the search the ladder is raised by half a step (HALF), so the quantisation error
 is about half a step either way, and READY rises after one more settling window. The trimmed body stays
-on the DAC, and the other body on the return path, until the next calibration. No flip-flop of the
+on the DAC, and the other body on the return path, until the next calibration. The trim holds at
+the supply and temperature at which it was found. CAL must be raised again after either has moved:
+a code found at 1.8 V and used at 1.62 V fails the residual limit. No flip-flop of the
 controller is clocked after READY: a CAL edge or a new MODE wakes its clock gate asynchronously.
 Every edge of MODE restarts the calibration, also a pulse shorter than a cycle, and READY does not
 rise while a CAL or MODE request is waiting, so it never shows the result of a calibration that a
@@ -85,7 +87,7 @@ corner, and noise figures are estimates from .noise. Rows not met stand in `sign
 | Model's fast-mode delay against the transistors' (%) | 15 | 0.18 | 1.16 | 0.07 | model and extracted core |
 | Noise, low-noise mode, estimate (mV rms) | 0.4 | 0.24 | 0.22 | 0.29 | extracted core |
 | Noise, fast mode, estimate, stretch (mV rms) | 0.9 | 0.46 | 0.35 | 0.60 | extracted core |
-| Power, fast mode, 200 MHz (uW) | 100 | 120.6 | | | extracted core |
+| Power, fast mode, 200 MHz, controller's logic not counted (uW) | 100 | 120.6 | | | extracted core |
 | Whole macro, 20 mV added, errors in 101 decisions, fast / low-noise | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core |
 | Whole macro, mode change (MODE 1 us before CLK slows), errors | 0 | 0 | | | extracted core |
 | VALID stale, missing or wrong, +-1 mV about the trip | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | extracted core |

@@ -516,3 +516,19 @@ from schematic simulations named in each entry.
   of hold slack (`signoff sim signoff/piatrim.toml flow` on commit 1aa717b), less margin than the
   0.107 ns before, and the next change of the module can move it by a few tenths of a
   nanosecond either way.
+
+## Datasheet silent on trim drift and on what the power figure counts
+- Failed: the datasheet said only that the trimmed body stays on the DAC until the next
+  calibration, so a converter that calibrates once at power-up and lets the supply sag would expect
+  the residual to hold. The power row, the README's summary and the pending row read as the power
+  of the whole macro.
+- Cause: the trim DAC is a divider of VDD and the pair's trim gain moves with temperature, so a
+  held code moves the offset when either moves; every bench of the project calibrates and measures
+  at one condition. The power bench replaces cal_ctrl by fixed levels and one buf_1 on each of its
+  input pins, while OUTP selects cal_ctrl's next-state multiplexer at every decision, after READY
+  too.
+- Fix: the CAL row of the pin table and the calibration sequence say that the trim holds at the
+  supply and temperature at which it was found and that CAL must run again after either has moved.
+  The power row, the README and the pending row say that the controller's logic is not counted.
+  No bound on the drift is given until a run of the project's own measures one; power_fast stays
+  pending.
